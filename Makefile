@@ -1,0 +1,71 @@
+# ============================================================================
+# Makefile                gandump build, benches and tests
+# ============================================================================
+
+PDK_ROOT ?= /opt/pdk
+CELLS    := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+VERILOG  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+CONFIG   := signoff/gandump.toml
+RTL      := rtl/calibration.sv rtl/receiver_logic.sv
+BENCH    ?= build/logic/bench
+NETLIST  ?= build/logic/logic.spice
+
+# Yosys's abc can hang with a long TMPDIR.
+export TMPDIR := /tmp
+export PDK_ROOT
+
+.PHONY: all logic logic-bench unit test clean
+
+# ----------------------------------------------------------------------------
+# Main job: whole receiver at the typical corner
+# ----------------------------------------------------------------------------
+
+all: logic
+	signoff sim $(CONFIG) prbs7 --corner tt
+
+# ----------------------------------------------------------------------------
+# Logic
+# ----------------------------------------------------------------------------
+
+logic: build/logic/logic.spice
+
+build/logic/receiver_logic.json build/logic/receiver_logic.v: $(RTL) scripts/synth_logic.tcl
+	yosys -q -c scripts/synth_logic.tcl
+
+build/logic/logic.spice: build/logic/receiver_logic.json scripts/logic_spice.tcl
+	tclsh scripts/logic_spice.tcl $< $(CELLS) $@
+
+# RTL and gate-level runs of the self-checking bench, then the reset test.
+# The gate level is the SPICE netlist of the logic cell read back, so the
+# bench runs what the analog benches simulate. Each log must end with its
+# figure, so a run that stops early fails here.
+logic-bench: $(NETLIST)
+	@mkdir -p $(BENCH)
+	@tclsh scripts/spice_verilog.tcl $(NETLIST) $(BENCH)/receiver_logic.v
+	@iverilog -g2012 -o $(BENCH)/rtl.vvp $(RTL) tests/logic/logic_tb.sv
+	@iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#0.05 -o $(BENCH)/gate.vvp \
+	    $(VERILOG)/primitives.v $(VERILOG)/sky130_fd_sc_hd.v $(BENCH)/receiver_logic.v tests/logic/logic_tb.sv
+	@iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#0.05 -o $(BENCH)/reset.vvp \
+	    $(VERILOG)/primitives.v $(VERILOG)/sky130_fd_sc_hd.v $(BENCH)/receiver_logic.v tests/logic/reset_tb.sv
+	@vvp -n $(BENCH)/rtl.vvp > $(BENCH)/rtl.log
+	@vvp -n $(BENCH)/gate.vvp > $(BENCH)/gate.log
+	@vvp -n $(BENCH)/reset.vvp > $(BENCH)/reset.log
+	@grep -q '^failures = ' $(BENCH)/rtl.log
+	@grep -q '^failures = ' $(BENCH)/gate.log
+	@grep -q '^unknown_outputs = ' $(BENCH)/reset.log
+	@grep -h '^FAIL\|^failures = \|^unknown_outputs = ' $(BENCH)/rtl.log $(BENCH)/gate.log $(BENCH)/reset.log
+
+# ----------------------------------------------------------------------------
+# Tests: what CI runs
+# ----------------------------------------------------------------------------
+
+unit:
+	tclsh tests/test_measure.tcl
+
+test: unit logic
+	@echo "signoff/pending:"
+	@cat signoff/pending
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

@@ -59,8 +59,13 @@ logic-bench: $(NETLIST)
 # Tests: what CI runs
 # ----------------------------------------------------------------------------
 
+# The committed stimulus must be what its generator writes.
 unit:
 	tclsh tests/test_measure.tcl
+	tclsh tests/test_noise.tcl
+	@mkdir -p build
+	tclsh scripts/measure.tcl stimulus build/prbs7_stimulus.spice
+	cmp build/prbs7_stimulus.spice tests/cases/prbs7_stimulus.spice
 
 test: unit logic
 	@echo "signoff/pending:"

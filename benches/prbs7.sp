@@ -48,13 +48,17 @@ Cw_dclk  dclk 0 5f
 
 .control
 set num_threads=1
+
+* KLU takes a third off the logic's matrix time; .noise, which it breaks,
+* is not run here.
+option klu
 save v(dout) v(dclk) v(vdd) v(done) i(vsupply)
-tran 0.1n 1700n
+tran 0.1n 1700n 0 1n
 
 * calibration ends before the pattern starts
 let done_level = v(done) / v(vdd)
 meas tran done_at when done_level=0.5 rise=1
-let calibrated = done_at < 400n
+let calibrated = done_at lt 400e-9
 if calibrated = 0
   echo "calibration not done by the first bit"
   let failed = missing_vector

@@ -60,20 +60,24 @@ Cw_dclk  dclk 0 5f
 
 .control
 set num_threads=1
-save v(dout) v(dclk) v(vdd) v(done) v(xdut.out) v(xdut.vref)
-tran 0.1n 452n
+
+* KLU takes a third off the logic's matrix time; .noise, which it breaks,
+* is not run here.
+option klu
+save v(dout) v(dclk) v(vdd) v(done) v(xdut.xcore.out) v(xdut.xcore.vref)
+tran 0.1n 452n 0 0.5n
 
 * calibration ends before the first window
 let done_level = v(done) / v(vdd)
 meas tran done_at when done_level=0.5 rise=1
-let calibrated = done_at < 350.5n
+let calibrated = done_at lt 350.5e-9
 if calibrated = 0
   echo "calibration not done by the first window"
   let failed = missing_vector
 end
 
 * OUT against VREF as the comparator samples it
-let signal = v(xdut.out) - v(xdut.vref)
+let signal = v(xdut.xcore.out) - v(xdut.xcore.vref)
 meas tran at_8     find signal at=370.05n
 meas tran above_8  find signal at=380.05n
 meas tran below_8  find signal at=390.05n
@@ -87,10 +91,10 @@ meas tran level_above_8  find dout_level at=390.5n
 meas tran level_below_8  find dout_level at=400.5n
 meas tran level_above_15 find dout_level at=440.5n
 meas tran level_below_15 find dout_level at=450.5n
-let decision_above_8  = level_above_8 > 0.5
-let decision_below_8  = level_below_8 > 0.5
-let decision_above_15 = level_above_15 > 0.5
-let decision_below_15 = level_below_15 > 0.5
+let decision_above_8  = level_above_8 gt 0.5
+let decision_below_8  = level_below_8 gt 0.5
+let decision_above_15 = level_above_15 gt 0.5
+let decision_below_15 = level_below_15 gt 0.5
 
 echo "step = $&step"
 echo "target_8 = $&target_8"

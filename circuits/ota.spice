@@ -1,0 +1,76 @@
+* ============================================================================
+* ota.spice               folded-cascode integrator amplifier
+* ============================================================================
+
+.subckt ota VDD VSS INN INP OUT IFE
+
+* ----------------------------------------------------------------------------
+* Bias from IFE
+* ----------------------------------------------------------------------------
+
+* unit nmos, 10 uA; the reset driver mirrors IFE too
+XNIFE  IFE  IFE  VSS  VSS  sky130_fd_pr__nfet_01v8     w=5    l=0.5  nf=1  ad=1.45  as=1.45  pd=10.6 ps=10.6  $ diode, IFE near 0.69 V
+XNBP   BP   IFE  VSS  VSS  sky130_fd_pr__nfet_01v8     w=5    l=0.5  nf=1  ad=1.45  as=1.45  pd=10.6 ps=10.6  $ 10 uA into the pmos reference
+
+* pmos reference, degenerated like the folding sources
+XPBP   BP   BP   SBP  VDD  sky130_fd_pr__pfet_01v8     w=3.6  l=0.5  nf=1  ad=1.04  as=1.04  pd=7.78 ps=7.78  $ 1/10 of the folding source
+XRBP   VDD  SBP  VDD       sky130_fd_pr__res_high_po   w=0.35 l=10                                            $ 10.9k, 10x the source resistor
+
+* pmos cascode bias
+XNBPC  BPC  IFE  VSS  VSS  sky130_fd_pr__nfet_01v8     w=2.5  l=0.5  nf=1  ad=0.725 as=0.725 pd=5.58 ps=5.58  $ about 4 uA
+XPBPC  BPC  BPC  VDD  VDD  sky130_fd_pr__pfet_01v8     w=0.42 l=1.1  nf=1  ad=0.122 as=0.122 pd=1.42 ps=1.42  $ sets FB near 1.35 V
+
+* nmos cascode bias
+XPBNC  BNC  BP   SBNC VDD  sky130_fd_pr__pfet_01v8     w=1.5  l=0.5  nf=1  ad=0.435 as=0.435 pd=3.58 ps=3.58  $ about 5 uA
+XRBNC  VDD  SBNC VDD       sky130_fd_pr__res_high_po   w=0.35 l=22                                            $ 22.9k, same drop as the sources
+XNBNC  BNC  BNC  VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.5  l=5    nf=1  ad=0.145 as=0.145 pd=1.58 ps=1.58  $ BNC near 1.25 V
+
+* ----------------------------------------------------------------------------
+* Input stage
+* ----------------------------------------------------------------------------
+
+* tail, 95 uA in about 0.12 V of headroom
+XNT    TAIL IFE  VSS  VSS  sky130_fd_pr__nfet_01v8     w=55   l=0.5  nf=11 ad=8.7   as=8.7   pd=63.5 ps=63.5  $ 11 units
+
+* input pair, two separate halves for the common-centroid layout
+XNIN   DB   INN  TAIL VSS  sky130_fd_pr__nfet_01v8_lvt w=40   l=0.15 nf=8  ad=4.64  as=5.8   pd=49   ps=61    $ gm 1.05 mS, gate 24 fF
+XNREF  DA   INP  TAIL VSS  sky130_fd_pr__nfet_01v8_lvt w=40   l=0.15 nf=8  ad=4.64  as=5.8   pd=49   ps=61    $ matches XNIN
+
+* cascodes on the pair, for the low ro of the short lvt devices
+XNKB   FB   BNC  DB   VSS  sky130_fd_pr__nfet_01v8_lvt w=10   l=0.25 nf=2  ad=1.45  as=2.9   pd=10.6 ps=21.2
+XNKA   FA   BNC  DA   VSS  sky130_fd_pr__nfet_01v8_lvt w=10   l=0.25 nf=2  ad=1.45  as=2.9   pd=10.6 ps=21.2
+
+* ----------------------------------------------------------------------------
+* Folding branches
+* ----------------------------------------------------------------------------
+
+* folding sources, 94 uA; the 1k degeneration cuts their noise
+XPA    FA   BP   SPA  VDD  sky130_fd_pr__pfet_01v8     w=36   l=0.5  nf=6  ad=5.22  as=6.96  pd=37.7 ps=50.3  $ high VA of the standard pfet
+XPB    FB   BP   SPB  VDD  sky130_fd_pr__pfet_01v8     w=36   l=0.5  nf=6  ad=5.22  as=6.96  pd=37.7 ps=50.3
+XRPA   VDD  SPA  VDD       sky130_fd_pr__res_high_po   w=1.41 l=3.1                                           $ 0.99k
+XRPB   VDD  SPB  VDD       sky130_fd_pr__res_high_po   w=1.41 l=3.1
+
+* folded cascodes, 46 uA; short for the folding pole
+XPCA   X    BPC  FA   VDD  sky130_fd_pr__pfet_01v8     w=6    l=0.15 nf=2  ad=0.87  as=1.74  pd=6.58 ps=13.2
+XPCB   OUT  BPC  FB   VDD  sky130_fd_pr__pfet_01v8     w=6    l=0.15 nf=2  ad=0.87  as=1.74  pd=6.58 ps=13.2
+
+* cascoded mirror, degenerated for noise, small gates for the mirror pole
+XNCA   X    BNC  YA   VSS  sky130_fd_pr__nfet_01v8     w=4    l=0.25 nf=1  ad=1.16  as=1.16  pd=8.58 ps=8.58
+XNCB   OUT  BNC  YB   VSS  sky130_fd_pr__nfet_01v8     w=4    l=0.25 nf=1  ad=1.16  as=1.16  pd=8.58 ps=8.58
+XNA    YA   X    SA   VSS  sky130_fd_pr__nfet_01v8     w=3    l=0.35 nf=2  ad=0.435 as=0.87  pd=3.58 ps=7.16
+XNB    YB   X    SB   VSS  sky130_fd_pr__nfet_01v8     w=3    l=0.35 nf=2  ad=0.435 as=0.87  pd=3.58 ps=7.16
+XRA    SA   VSS  VSS       sky130_fd_pr__res_high_po   w=0.35 l=0.6                                           $ 1.56k
+XRB    SB   VSS  VSS       sky130_fd_pr__res_high_po   w=0.35 l=0.6
+
+* ----------------------------------------------------------------------------
+* Bias decoupling
+* ----------------------------------------------------------------------------
+
+* The reset steps kick these high-impedance lines through the cascode gates,
+* and their slow recovery moves the tail and IN during the window.
+XCIFE  IFE  VSS  sky130_fd_pr__cap_mim_m3_1 w=15 l=15                                                      $ 0.47 pF
+XCBP   BP   VDD  sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+XCBPC  BPC  VDD  sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+XCBNC  BNC  VSS  sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+
+.ends ota

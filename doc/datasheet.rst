@@ -1,0 +1,188 @@
+.. ============================================================================
+.. datasheet.rst           gandump receiver datasheet
+.. ============================================================================
+
+========================================
+gandump integrate-and-dump receiver
+========================================
+
+1 Description
+=============
+
+gandump is an optical receiver front end for a 100 Mbit/s on-off keyed
+light downlink, built at transistor level on SKY130. The photodiode current is
+integrated on a 50 fF MIM capacitor for each bit, and a StrongARM comparator
+decides the bit at the end of the window. The integrator is reset with a
+slow-slope ramp on the reset switch's gate, so that the switch's channel
+charge leaves a small, well-matched pedestal. A 6-bit current DAC on the
+summing node sets the decision threshold. It is calibrated against the
+photodiode's dark current by a successive-approximation search in the logic,
+and the threshold pins then place the threshold a number of 15 nA steps above
+the dark current.
+
+2 Pins
+======
+
+The pins of the ``receiver`` subcircuit are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 8 78
+
+   * - Pin
+     - Dir
+     - Function
+   * - VDD, VSS
+     - supply
+     - 1.62 to 1.98 V, 0 to 70 °C
+   * - IN
+     - in
+     - photodiode cathode, held at VREF (0.7 V); photocurrent leaves IN
+   * - CLK
+     - in
+     - 100 MHz bit clock; the 2 ns high phase is the reset
+   * - EN
+     - in
+     - high enables the bias; low powers it down and resets the logic
+   * - CAL
+     - in
+     - a rising edge starts a calibration with the photodiode dark; CAL must
+       rise at least 10 µs after EN, and CAL already high at enable starts
+       nothing
+   * - THR[3:0]
+     - in
+     - threshold in 15 nA steps above the dark current, default 8
+   * - DOUT
+     - out
+     - decided bit, changes at the CLK falling edge
+   * - DCLK
+     - out
+     - buffered CLK; DOUT is valid at its rising edge
+   * - CODE[5:0]
+     - out
+     - calibration result; 36 out of reset
+   * - DONE
+     - out
+     - high once a calibration has finished and its code is applied
+
+3 Operation
+===========
+
+3.1 Bit timing
+--------------
+
+Each bit takes one clock period. The events are listed below, counted from
+the CLK rising edge, as simulated at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Time, ns
+     - Event
+   * - 0
+     - the comparator's track-and-hold opens and the StrongARM evaluates OUT
+       against VREF
+   * - 0.3 to 0.4
+     - decision latched on DEC; both reset switches close
+   * - 0.5
+     - new DAC code, during a calibration only
+   * - 1.1
+     - the wide reset switch opens; the minimum switch drains its release
+   * - 2.0
+     - CLK falls; DEC is captured into DOUT and the search; the minimum
+       switch's gate drops and then ramps
+   * - 3.4
+     - the minimum switch opens and integration starts
+   * - 10.0
+     - next sample
+
+3.2 Threshold
+-------------
+
+A fixed 400 nA source feeds IN and the DAC sinks 15 nA units from it. A code
+bit at 1 steers its units away from IN, so a higher code is a higher threshold
+current. A bit is decided '1' when the photocurrent exceeds
+15 nA × D + 7.5 nA × H − 552.5 nA, where D is the 6-bit code and H the
+half-step bit.
+
+3.3 Calibration
+---------------
+
+A rising CAL edge is synchronised to CLK and clears the search state. The
+search decides seven bits, the six code bits and the half step, from the top.
+Each trial takes four windows: the first after a code change belongs to the
+old code, and the other three are a majority vote. During the search the
+threshold is a quarter step (3.75 nA) lower, so the search rounds to the
+nearest half step. The result is applied with THR added (saturating at 63),
+and DONE rises with it, 32 cycles after the CAL edge.
+
+4 Blocks
+========
+
+The receiver is made of the blocks below, each one subcircuit in one file.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 26 60
+
+   * - Block
+     - File
+     - Contents
+   * - bias
+     - circuits/bias.spice
+     - beta multiplier with start-up and enable; current-mode bandgap core
+       giving VREF (0.7 V), IFE (10 µA) and IDAC (960 nA from
+       res_generic_nd)
+   * - frontend
+     - circuits/frontend.spice, ota.spice, reset_driver.spice
+     - folded-cascode OTA with an lvt nfet pair, 50 fF MIM Cf, wide and
+       minimum lvt reset switches, reset driver with its replica stop level
+       and pulse timing
+   * - comparator
+     - circuits/comparator.spice
+     - lvt track-and-hold on 50 fF MIM capacitors with a boost, StrongARM
+       with an lvt pair, latch that holds DEC through the reset
+   * - dac
+     - circuits/dac.spice, dac_bit.spice
+     - six binary-weighted steering sinks of 2 × 20 µm units, half-step and
+       quarter-step cells, 400 nA source
+   * - logic
+     - rtl/, built into build/logic/logic.spice
+     - CAL synchroniser, search, threshold code and data path on
+       sky130_fd_sc_hd, 145 cells
+
+5 Noise estimate
+================
+
+ngspice has no periodic noise analysis and its devices are silent in a
+transient, so the noise figure is an estimate from .noise, made by
+benches/noise.sp and scripts/noise.tcl. The charge sampled at the end of a
+window, referred to IN, is taken as four terms that add in power:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 76
+
+   * - Term
+     - Source
+   * - reset
+     - Cin² times the reset-state noise of IN against VREF, every device,
+       frozen on Cin when the switch opens
+   * - OTA
+     - (Cin + Cf)² times the integrate-state noise of IN against VREF from
+       the front end's devices, one sample at the end of the window
+   * - current
+     - the DAC and bias devices' noise at OUT against VREF, turned into a
+       current on Cf and weighted by the window,
+       4 Cf² sin²(πfT) with T = 8 ns
+   * - comparator
+     - Cf² times the noise that the comparator's own devices leave on its
+       hold capacitors while they track
+
+Cin and Cf are measured at the corner from ac runs in the integrate state.
+Noise is referred to VREF because the comparator decides against VREF, so
+slow VREF noise common to the reset and the sample cancels. The StrongARM's
+own noise during its evaluation has no DC state that .noise can analyse, and
+it is not in the estimate. The photodiode's shot noise is left to the
+bit-error model.

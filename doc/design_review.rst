@@ -1,0 +1,163 @@
+.. ============================================================================
+.. design_review.rst       design review findings and their coverage
+.. ============================================================================
+
+=============
+Design review
+=============
+
+1 Method
+========
+
+The plan was reviewed before design work by reviewers who had no part in it
+and were given only the requirements and the plan. Each finding below was
+shown with a failing case. A later reading of the plan added cases R1 to R3,
+which were checked against the built design where a part exists.
+
+2 Findings
+==========
+
+The table below lists each finding with its severity, the fix taken into the
+design, and the bench, check or run that covers it. Where the covering part is
+not built yet, the entry says so, and signoff/pending lists the part.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - The unit current follows the beta multiplier (1/R or 1/µR²). At
+       ss_cold with high resistors it is 20 to 33% low, so the threshold at
+       code 8 is 0.19 to 0.29 fC low and the '0' margin falls to 3.6 to 5.3σ.
+       Measuring the error against the DAC's own step hid this.
+     - high
+     - The unit reference is a temperature-flat voltage (kit pnp, current-mode
+       reference) across a kit resistor, so IDAC is 960 nA within ±3% over
+       the locked corners in the bias bench. The threshold row is held to
+       THR × 15 nA above the dark current, at codes 8 and 15.
+     - ``bias`` bench (IDAC at each corner); ``threshold`` bench at every
+       corner, which reads OUT at THR × 15 nA.
+   * - 2
+     - With the switch open the dark current rails OUT, so an ac or noise
+       analysis measures a dead amplifier and the noise row passes.
+     - high
+     - Integrate-state ac and noise benches hold the operating point with a
+       bench-only DC path across Cf (pole below 1 MHz) and fail unless IN is
+       within 5 mV of VREF. Transient benches start with CLK high.
+     - ``ac`` and ``noise`` benches (operating-point check in the post step).
+   * - 3
+     - The transistor-level logic starts in an arbitrary state, and toggling
+       EN restarts the bias for up to 10 µs, 1000 windows of a bench.
+     - high
+     - A CAL rising edge clears the search state synchronously. Whole-receiver
+       benches start from EN and CLK high and raise CAL after three cycles.
+       The EN reset is covered in Icarus.
+     - ``threshold``, ``prbs7`` and ``overload`` benches; ``logic`` bench
+       (gate-level reset test, CAL edge in mid-search).
+   * - 4
+     - A bias stuck at zero never moves, so "settled within 2% of its final
+       value" reads 0 µs.
+     - medium
+     - Each bias output is judged against its design band after an EN step,
+       1 µs and 1 ms supply ramps and a 20 ns EN glitch. If an output never
+       enters its band, the run length is printed.
+     - ``startup`` bench; a pinned mirror gate and a VREF pushed out of band
+       were both run and printed the run length.
+   * - 5
+     - A StrongARM whose outputs reset low drives a NAND latch with its
+       forbidden input at the CLK falling edge, when DEC is captured.
+     - high
+     - The latch holds DEC through the comparator's reset.
+     - ``comparator`` bench (DEC held through reset); ``prbs7`` bench.
+   * - 6
+     - With CLK as the comparator clock, its reset at 2.0 ns kicks OUT and
+       VREF 0.4 ns before integration starts.
+     - medium
+     - The comparator evaluates on an internal pulse of about 1 ns from the
+       CLK rising edge. Its input pair is an lvt nfet.
+     - ``comparator`` bench (pulse width, kickback); ``pedestal`` bench.
+   * - 7
+     - With a pfet lvt pair (0.15 to 0.25 pF) and a 4 kΩ switch the reset loop
+       has a 0.5 to 0.67 ns slowest mode and 45 to 53° of margin, and a
+       2 µA bit leaves 0.3 to 1.3 fC.
+     - high
+     - VREF is 0.7 V with an lvt nfet pair. A wide switch of about 1 kΩ does
+       the bulk of the reset and is drained before the minimum switch ramps.
+       The phase-margin row takes the lower of the two states. PRBS7 ones
+       alternate 2 µA and 0.25 µA.
+     - ``ac`` bench (both states); ``frontend`` bench (residual of a 16 fC
+       bit); ``prbs7`` bench.
+   * - 8
+     - A ramp from VDD passes turn-off at 1.4 to 2.3 V/ns at ff_cold, so the
+       pedestal is 0.19 to 0.24 fC.
+     - high
+     - Two-slope drive: a fast drop to 0.15 V above turn-off, then at most
+       0.3 V/ns, stopping at a replica level, with the slope set by a bias
+       current and a MIM capacitor.
+     - ``pedestal`` bench at every corner and over 20 mismatch samples;
+       ``frontend`` bench (PHI slope).
+   * - 9
+     - A half step that raises the search threshold ends the search one code
+       low, 0.17 fC at tt.
+     - medium
+     - The search runs with a quarter step (3.75 nA) lower threshold and
+       keeps its half-step bit, so it rounds to ±3.75 nA.
+     - ``logic`` bench: dark currents 0.2 nA either side of five half-step
+       boundaries, rising then falling, each checked to ±3.75 nA.
+   * - 10
+     - With Γ about 3.3 the reset term alone is 0.07 fC, and weighting the
+       OTA's integrate-state noise with the window counts its start sample
+       twice.
+     - high
+     - The estimate in section 3 counts the reset state once, frozen on Cin,
+       the OTA once at the end of the window, and weights only the current
+       sources by the window.
+     - ``noise`` bench.
+   * - 11
+     - The first plan's CPU table left out samples, the analog configuration
+       and fault reruns, about 244 CPU-min against 240.
+     - medium
+     - The threshold bench reads OUT at the programmed threshold, the pedestal
+       sample is one reset and one window, and faults aim at short benches.
+     - CPU time of each bench at tt in doc/failures.rst.
+   * - R1
+     - Noise during the search: at ss_hot (0.085 fC per window, units 13.5 nA)
+       a trial 0.65 step from the balance is wrong in 22% of single votes and
+       12% of majorities, so the search can end 0.9 step low, 0.19 fC in all.
+       Transient devices are silent, so the threshold row cannot see it.
+     - high
+     - Not fixed yet. The search keeps its majority of three. The noise term
+       must enter the bit-error model and a noisy logic bench, and a tracking
+       step averaged over many votes is the candidate fix.
+     - Still open; listed in signoff/pending as ``search_noise``.
+   * - R2
+     - A calibration started soon after enable runs on a bias that is not up
+       and reports DONE; CAL already high at enable is ambiguous.
+     - medium
+     - CAL must rise at least 10 µs after EN (pin table of the datasheet).
+       The CAL edge detector resets high, so CAL already high at enable
+       starts nothing.
+     - ``logic`` bench: CAL held high through enable, then checked that no
+       search ran and DONE stayed low.
+   * - R3
+     - Pedestal, pedestal sigma, bandwidth and phase margin all bind on the
+       extracted front end, but the plan puts only one row in the analog
+       configuration, so a drawn circuit can miss 120 MHz while the
+       schematic row passes.
+     - high
+     - The analog configuration will hold all four rows, with the 20
+       mismatch samples, and their benches will run on the extracted netlist.
+     - Not built yet: the layout is a later step; listed in signoff/pending.
+
+3 Not changed
+=============
+
+Two proposals were not taken. A reference-current pin or trim bits would
+relieve the threshold row at code 15, but the pin list is fixed, so code 15
+may stay out of reach without trim. Running the bit-error model at THR = 10
+was not taken because the row is at the default code 8.

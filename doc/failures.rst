@@ -1,0 +1,248 @@
+.. ============================================================================
+.. failures.rst            design failures, causes and fixes
+.. ============================================================================
+
+========
+Failures
+========
+
+1 Design failures
+=================
+
+Each failure met while the blocks were brought up at tt is listed with its
+cause and the fix taken. The figures come from the block benches named in
+each entry, on the schematic.
+
+1.1 Bias
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Mirror copies gave 17 to 29% less current per µm than intended.
+     - Single wide devices (W 20.8 µm, W 4 µm) sit in another model bin than
+       the W 2 µm unit, with a different narrow-width threshold shift.
+     - Every copy is a whole multiple of one W 2 µm L 4 µm finger.
+   * - IDAC 12% high at ff_cold with res_high_po resistors.
+     - The sheet spread of high_po (±13.8%) plus its width bias.
+     - The reference resistors are res_generic_nd (W 0.5 µm), which keeps
+       IDAC within ±2.6% over the locked corners in the bias bench. Part of
+       this comes from the nd width tracking the FET corner in the kit's
+       corner files.
+   * - IDAC mismatch sigma of 14% in eight samples.
+     - A tap divider on the error amplifier's inputs doubled its offset.
+     - The amplifier inputs go to the core nodes directly, with a larger
+       lvt pair in its own well (a VDD bulk starved its tail at 1.62 V).
+   * - The start-up pushed 5 nA into the amplifier output at 70 °C.
+     - A short sense sink with DIBL nearly matched the sensing pfet.
+     - The sensing pfet is twice the sink.
+   * - Start-up overshoot: IFE 75 µA and supply 176 µA.
+     - A current push into the amplifier output, with the mirror gate lagging.
+     - A floor current from the beta multiplier plus a clamp on the amplifier
+       output that releases once the core current passes about 60%.
+   * - Start-up took 13 to 14 µs with the floor current alone.
+     - About 60 nA of error current had to slew the amplifier output across
+       its dead zone.
+     - The clamp above. Left on permanently it leaked 3 nA and moved IDAC by
+       2.6%, so the sense node releases it.
+   * - Reference loop margin 46 to 50° with a 0.45 pF compensation capacitor.
+     - Removing the tap divider raised the loop gain.
+     - 1 pF compensation, 63 to 67° over the corners.
+   * - IDAC readings jumped by ±6% in the start-up bench.
+     - Trapezoidal integration at 0.1 µs steps rang point to point on the
+       diode nodes.
+     - The bias benches use Gear integration.
+
+1.2 Front end
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - OTA DC gain 41 dB.
+     - The short lvt input pair alone sets the output resistance.
+     - Cascodes on the pair and standard pfet folding sources (higher Early
+       voltage), 58 dB.
+   * - Reset-state phase margin 49°.
+     - Slow internal poles at the folding and mirror nodes.
+     - Short standard pfet cascodes and smaller mirror gates, 56.5°.
+   * - OTA noise factor 6.5.
+     - Folding sources and the mirror add their own thermal noise.
+     - Source resistors on them bring it to 5.1. Each lvt input device alone
+       shows a factor of about 1.46 in this kit's model, so the plan's
+       Γ ≤ 3 cannot be reached with this topology.
+   * - Reset-driver mirrors off by up to 2×.
+     - Narrow devices do not scale with width.
+     - All driver mirrors are whole multiples of one unit device.
+   * - The local copy of VREF for the replica collapsed to 0.4 V.
+     - Replica currents exceeded the follower's 2 µA tail.
+     - A matching sink from the same mirror takes them, so the follower
+       carries no net load.
+   * - A 1 pF tail capacitor left a 0.12 fC settling tail.
+     - It added a slow mode to the reset loop.
+     - Removed.
+   * - The wide switch pulsed on at the CLK falling edge.
+     - One delayed edge reached its gate logic before the other.
+     - CLKB is a third input of the NOR.
+   * - Holding the wide switch gate at 0.6 V raised the pedestal.
+     - That level settled too slowly.
+     - The wide switch gate goes to VSS.
+   * - Pedestal 0.19 to 0.23 fC with a fast drop to 0.15 V above turn-off and
+       a 0.3 V/ns ramp.
+     - With the switch across Cf, IN has about 3.7× lower impedance than OUT,
+       so the channel charge drains into IN rather than OUT. A run with a
+       charge-free switch leaves only 0.003 fC.
+     - The fast drop stops 0.25 V above turn-off and the ramp is slower
+       (0.13 V/ns), giving 0.145 fC at tt. Integration then starts 1.4 ns
+       after CLK falls instead of 0.5 ns.
+   * - The pedestal moved by ±0.05 fC with the sampling time.
+     - Reset steps kicked the bias lines.
+     - 0.47 pF decoupling on IFE and the OTA bias lines.
+   * - Reset driver power 40 µW.
+     - Replica, follower and delay currents.
+     - Reduced to 31 µW.
+
+1.3 Comparator
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - A StrongARM behind a 1 kΩ source decided +1 mV wrongly.
+     - About 10 fC of kickback through 1 kΩ is some 50 mV, and the 2 pF VREF
+       moved by 3 mV.
+     - lvt sample switches and 50 fF MIM hold capacitors, open only while the
+       comparator decides.
+   * - A NAND latch on the StrongARM outputs added hysteresis.
+     - Its gate load depended on the latch state.
+     - Equal-load inverters, then set and reset drivers with a keeper.
+   * - Delay 0.6 to 0.9 ns.
+     - The hold capacitors dropped 100 to 150 mV during evaluation.
+     - 6.5 fF boost capacitors lift both held inputs by about 0.15 V, and the
+       latch nfets are lvt, giving 0.38 ns (the plan's 0.25 ns is not met).
+   * - Tried and not kept: nfet precharge of the discharge nodes, wider
+       sample switches, a reset of the tail node.
+     - They broke the 1 mV decision, added 0.8 to 2.7 mV of offset from
+       unequal charge injection, or raised the delay to 0.48 ns.
+     - Left out.
+
+1.4 DAC
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Unit mismatch sigma 3.5% with 0.42 × 20 µm units.
+     - The kit's threshold mismatch grows at narrow width.
+     - 2 × 20 µm units, 1.45% in 20 samples.
+   * - Series-stacked long units were noisier above 1 MHz.
+     - Their internal nodes add noise at high frequency.
+     - Single 20 µm units.
+   * - The sink drains put 19 to 32 fF on IN.
+     - Every unit's drain sat on IN.
+     - lvt cascodes, biased from their own pfet-fed replica (a gate on the
+       sink line left the sinks in triode); 0.5 pF on that bias keeps its
+       noise off IN. IN now carries 12.9 fF.
+   * - Settling took 5 to 7 ns with a 35 µA pulse from VDD into IN.
+     - The steered-away node swung by 0.4 V.
+     - Steered current comes from a node held near 0.72 V by a
+       0.42 × 2 µm diode.
+
+1.5 Integration
+---------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The prbs7 bench did not finish in 30 minutes at tt.
+     - 1700 ns with the logic's 2200 transistors at a 0.1 ns maximum step,
+       about 18 ms per Newton iteration.
+     - KLU in the transient benches (a third off the matrix time) and a 1 ns
+       maximum step; prbs7 now takes 817 s at tt.
+   * - The threshold and overload benches failed with "vector calibrated is
+       not available", and a decision read back as a level.
+     - In ngspice's control language ``let x = a > b`` redirects the output
+       to a file named ``b``.
+     - Comparisons in ``let`` use ``gt`` and ``lt``.
+   * - The noise spectra were 85 MB a file.
+     - Every logic transistor adds noise vectors, although the bench forces
+       the logic's outputs.
+     - The receiver's analog blocks form the subcircuit ``analog_core``, which
+       the ac, noise and pedestal benches drive directly.
+   * - The noise post step read the wrong plot, and found no device.
+     - ngspice numbers its noise plots globally, and in signoff's
+       compatibility mode joins noise vector names with dots.
+     - ``setplot previous`` after each .noise, and both name forms in
+       scripts/noise.tcl.
+   * - DAC mismatch would have read as pedestal in the mismatch samples.
+     - With the DAC at the balance code a few nA remain on IN, and they
+       differ in every sample.
+     - The pedestal bench takes the net current from OUT's slope after the
+       release and removes it from the switch opening on.
+   * - The integrator bandwidth fell from 576 MHz on the block bench to
+       201 MHz in the receiver.
+     - The comparator's hold capacitors put about 75 fF on OUT.
+     - None needed at tt (limit 120 MHz); the row now runs with the real
+       comparator.
+
+2 Bench CPU time
+================
+
+The CPU time of each row bench at tt is listed below, as ngspice's total
+analysis time on one thread (model loading not included), from
+``signoff sim signoff/gandump.toml BENCH --corner tt`` on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 60
+
+   * - Bench
+     - CPU, s
+     - Content
+   * - prbs7
+     - 817
+     - whole receiver with the logic as transistors, calibration and 127 bits
+   * - threshold
+     - 234
+     - whole receiver, calibration and six windows at codes 8 and 15
+   * - overload
+     - 206
+     - whole receiver, calibration, a 20 µA bit and a dark bit
+   * - pedestal
+     - 21 per run
+     - one release and one window; 21 runs at tt with the samples
+   * - startup
+     - 19
+     - four start-up cases of the bias
+   * - ac
+     - 5
+     - seven ac runs in three states
+   * - noise
+     - 4
+     - two ac and four .noise runs; the post step takes 10 s more
+   * - logic
+     - 2
+     - Icarus runs of the RTL, the gate level and the reset test
+
+Over the four corners and the 20 pedestal samples this is about 95 CPU-minutes, so a CI run on 8 cores
+is bounded by the prbs7 bench at its slowest corner.

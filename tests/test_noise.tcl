@@ -1,0 +1,164 @@
+#!/usr/bin/env tclsh
+# ============================================================================
+# test_noise.tcl          tests of the window noise estimate
+# ============================================================================
+
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts noise.tcl]
+
+# ----------------------------------------------------------------------------
+# Helpers
+# ----------------------------------------------------------------------------
+
+# spectra on a log grid; each device is a proc of frequency giving V/rtHz
+proc spectra {devices {start 1e2} {stop 1e10} {points_per_decade 200}} {
+    set header [list frequency]
+    foreach {name density} $devices {
+        lappend header $name
+    }
+    set rows {}
+    set decades [expr {log10($stop / $start)}]
+    set count [expr {int($decades * $points_per_decade)}]
+    for {set index 0} {$index <= $count} {incr index} {
+        set frequency [expr {$start * 10 ** ($decades * $index / double($count))}]
+        set row [list $frequency]
+        foreach {name density} $devices {
+            lappend row [{*}$density $frequency]
+        }
+        lappend rows $row
+    }
+    list $header $rows
+}
+
+proc flat {value frequency} {
+    return $value
+}
+
+# OUT density of a white current noise integrated on Cf
+proc integrated_current {current_density feedback frequency} {
+    expr {$current_density / (2.0 * acos(-1) * $frequency * $feedback)}
+}
+
+proc write_spectra {path spectra} {
+    lassign $spectra header rows
+    set handle [open $path w]
+    puts $handle " [join $header {  }]"
+    foreach row $rows {
+        puts $handle " [join $row {  }]"
+    }
+    close $handle
+}
+
+proc run_directory {name {offset 1e-3} {cin 2.5e-13} {log_extra {}}} {
+    set directory [makeDirectory $name]
+    set handle [open [file join $directory run.log] w]
+    puts $handle "in_offset = $offset"
+    puts $handle "cin = $cin"
+    puts $handle "cf = 5e-14"
+    foreach line $log_extra {
+        puts $handle $line
+    }
+    close $handle
+    set flat {flat 1e-9}
+    write_spectra [file join $directory reset.dat] \
+        [spectra [list onoise_m.xdut.xfe.xota.m1 $flat onoise_r.rbench $flat] 1e2 1e9 20]
+    write_spectra [file join $directory integrate.dat] \
+        [spectra [list onoise_m.xdut.xfe.xota.m1 $flat onoise_m.xdut.xdac.m2 $flat] 1e2 1e9 20]
+    write_spectra [file join $directory output.dat] \
+        [spectra [list onoise_m.xdut.xdac.m2 {integrated_current 1e-12 5e-14} \
+                       onoise_m.xdut.xfe.xota.m1 $flat] 1e3 1e12 400]
+    write_spectra [file join $directory sampled.dat] \
+        [spectra [list onoise_m.xdut.xcmp.xswp $flat onoise_m.xdut.xfe.xota.m1 $flat] 1e2 1e9 20]
+    return $directory
+}
+
+# ----------------------------------------------------------------------------
+# Integration
+# ----------------------------------------------------------------------------
+
+test white-band "1 nV/rtHz from 100 Hz to 1 GHz is 1e-9 V^2" -body {
+    set spectra [spectra {onoise_m.xdut.xfe.m1 {flat 1e-9}} 1e2 1e9 50]
+    format %.4e [noise::integrate $spectra {.xdut.}]
+} -result 1.0000e-09
+
+test powers-add "two equal devices add in power" -body {
+    set spectra [spectra {onoise_m.xdut.xfe.m1 {flat 1e-9} onoise_m.xdut.xfe.m2 {flat 1e-9}} 1e2 1e9 50]
+    format %.4e [noise::integrate $spectra {.xdut.xfe.}]
+} -result 2.0000e-09
+
+test select-block "only the named block's devices count" -body {
+    set spectra [spectra {onoise_m.xdut.xfe.m1 {flat 1e-9} onoise_m.xdut.xdac.m2 {flat 3e-9}} 1e2 1e9 50]
+    format %.4e [noise::integrate $spectra {.xdut.xdac.}]
+} -result 9.0000e-09
+
+test select-totals "a device's parts are not counted again" -body {
+    set spectra [spectra {onoise_m.xdut.xfe.m1 {flat 2e-9} onoise_m.xdut.xfe.m1_id {flat 1e-9}
+                          onoise_m.xdut.xfe.m1_1overf {flat 1e-9} onoise_spectrum {flat 2e-9}} 1e2 1e9 50]
+    format %.4e [noise::integrate $spectra {.xdut.xfe.}]
+} -result 4.0000e-09
+
+test select-dotted "dotted names, as in the hsa mode, are read the same" -body {
+    set spectra [spectra {onoise.m.xdut.xfe.m1 {flat 2e-9} onoise.m.xdut.xfe.m1.id {flat 1e-9}
+                          onoise.m.xdut.xdac.m2 {flat 1e-9} onoise.spectrum {flat 2e-9}} 1e2 1e9 50]
+    format %.4e [noise::integrate $spectra {.xdut.xfe.}]
+} -result 4.0000e-09
+
+test select-none "a block with no device fails" -body {
+    noise::integrate [spectra {onoise_m.xdut.xfe.m1 {flat 1e-9}}] {.xdut.xcmp.}
+} -returnCodes error -match glob -result "*no device matches*"
+
+# white current noise S on Cf, weighted by the window, is S T / 2
+test window-shot "1 pA/rtHz over 8 ns is sqrt(4e-33) C" -body {
+    set spectra [spectra {onoise_m.xdut.xdac.m1 {integrated_current 1e-12 5e-14}} 1e3 1e12 400]
+    set charge [expr {sqrt([noise::integrate $spectra {.xdut.xdac.} {noise::window_weight 5e-14}])}]
+    expr {abs($charge / sqrt(1e-24 * 8e-9 / 2) - 1) < 0.02}
+} -result 1
+
+# ----------------------------------------------------------------------------
+# Whole estimate
+# ----------------------------------------------------------------------------
+
+test estimate-terms "each term from its own state and devices" -body {
+    set terms [noise::estimate [run_directory estimate]]
+    list [format %.4f [expr {sqrt([dict get $terms reset]) * 1e15}]] \
+         [format %.4f [expr {sqrt([dict get $terms ota]) * 1e15}]] \
+         [format %.4f [expr {sqrt([dict get $terms current]) * 1e15}]] \
+         [format %.4f [expr {sqrt([dict get $terms comparator]) * 1e15}]]
+} -result {0.0079 0.0095 0.0632 0.0016}
+
+test estimate-offset "IN 6 mV from VREF fails" -body {
+    noise::estimate [run_directory offset 6e-3]
+} -returnCodes error -match glob -result "*6.0 mV from VREF*"
+
+test estimate-offset-negative "IN 6 mV below VREF fails too" -body {
+    noise::estimate [run_directory offset_negative -6e-3]
+} -returnCodes error -match glob -result "*mV from VREF*"
+
+test estimate-missing-file "a missing spectrum fails" -body {
+    set directory [run_directory missing]
+    file delete [file join $directory output.dat]
+    noise::estimate $directory
+} -returnCodes error -match glob -result "*cannot read*output.dat*"
+
+test estimate-garbled "a garbled spectrum fails" -body {
+    set directory [run_directory garbled]
+    set handle [open [file join $directory integrate.dat] a]
+    puts $handle " 2e9  nan  1e-9"
+    close $handle
+    noise::estimate $directory
+} -returnCodes error -match glob -result "*not a number*"
+
+test estimate-missing-figure "a log without Cin fails" -body {
+    set directory [run_directory nocin]
+    set handle [open [file join $directory run.log] w]
+    puts $handle "in_offset = 1e-3"
+    close $handle
+    noise::estimate $directory
+} -returnCodes error -match glob -result "*no number for cin*"
+
+set failed $::tcltest::numTests(Failed)
+cleanupTests
+exit [expr {$failed > 0}]

@@ -4,6 +4,7 @@ noise window noise estimate from .noise in the reset and integrate states
 * ============================================================================
 
 .include circuits/receiver.spice
+.include benches/core_drive.spice
 
 * ----------------------------------------------------------------------------
 * Sources
@@ -15,27 +16,12 @@ Vsupply  vdd 0 {vdd}
 Vclk     clk_source 0 0
 Rclk     clk_source clk 50
 
-* enable high
-Ven      en_source 0 {vdd}
-Ren      en_source en 1k
-
 * ----------------------------------------------------------------------------
 * Analog blocks and bench elements
 * ----------------------------------------------------------------------------
 
 Xdut     vdd 0 in clk en dec d0 d1 d2 d3 d4 d5 h q analog_core
-Cdec     dec 0 2f $ stand-in for the logic's flip-flop input
-
-* DAC code at the dark balance, 36 with the half step, as the logic leaves it
-Vcode_hi code_high 0 {vdd}
-Rd0      d0 0 1k
-Rd1      d1 0 1k
-Rd2      d2 code_high 1k
-Rd3      d3 0 1k
-Rd4      d4 0 1k
-Rd5      d5 code_high 1k
-Rh       h  code_high 1k
-Rq       q  0 1k
+Xdrive   vdd en dec d0 d1 d2 d3 d4 d5 h q core_drive
 
 * photodiode 0.2 pF and 1 nA dark; ideal sources add no noise
 Cpd      in 0 0.2p

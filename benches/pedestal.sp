@@ -4,6 +4,7 @@ pedestal reset release pedestal referred to IN
 * ============================================================================
 
 .include circuits/receiver.spice
+.include benches/core_drive.spice
 
 * ----------------------------------------------------------------------------
 * Sources
@@ -14,10 +15,6 @@ Vsupply  vdd 0 {vdd}
 * CLK high at the operating point, one falling edge at 0.5 ns
 Vclk     clk_source 0 pulse({vdd} 0 0.5n 100p 100p 20n 40n)
 Rclk     clk_source clk 50
-
-* enable high
-Ven      en_source 0 {vdd}
-Ren      en_source en 1k
 
 * photodiode: 0.2 pF and 1 nA dark; 1 uA known current from 5.0 ns to 8.5 ns
 * with 0.5 ns edges, 3.0 fC in all
@@ -32,18 +29,7 @@ Iknown   in 0 pwl(0 0 5n 0 5.5n 1u 8n 1u 8.5n 0)
 * ----------------------------------------------------------------------------
 
 Xdut     vdd 0 in clk en dec d0 d1 d2 d3 d4 d5 h q analog_core
-Cdec     dec 0 2f $ stand-in for the logic's flip-flop input
-
-* DAC code at the dark balance, 36 with the half step, as the logic leaves it
-Vcode_hi code_high 0 {vdd}
-Rd0      d0 0 1k
-Rd1      d1 0 1k
-Rd2      d2 code_high 1k
-Rd3      d3 0 1k
-Rd4      d4 0 1k
-Rd5      d5 code_high 1k
-Rh       h  code_high 1k
-Rq       q  0 1k
+Xdrive   vdd en dec d0 d1 d2 d3 d4 d5 h q core_drive
 
 * Turn-off level of the minimum switch, measurement only: a copy of it at
 * 280 nA with its source at VREF.

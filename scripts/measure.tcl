@@ -47,13 +47,9 @@ namespace eval measure {
     # Input
     # ------------------------------------------------------------------------
 
-    # wrdata columns: time value [time value ...]; every row must parse
-    proc read_table {path columns} {
-        if {[catch {open $path} handle]} {
-            fail "cannot read $path"
-        }
-        set table {}
-        set number 0
+    # numeric rows of an open file, every one of the same width
+    proc read_rows {handle path columns {number 0}} {
+        set rows {}
         while {[gets $handle line] >= 0} {
             incr number
             if {[string trim $line] eq ""} {
@@ -70,9 +66,18 @@ namespace eval measure {
                     fail "$path line $number: '$field' is not a number"
                 }
             }
-            lappend table $fields
+            lappend rows $fields
         }
         close $handle
+        return $rows
+    }
+
+    # wrdata columns: time value [time value ...]
+    proc read_table {path columns} {
+        if {[catch {open $path} handle]} {
+            fail "cannot read $path"
+        }
+        set table [read_rows $handle $path $columns]
         if {[llength $table] < 2} {
             fail "$path holds no data"
         }

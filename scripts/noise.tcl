@@ -15,6 +15,8 @@
 #   comparator     Cf^2 x the noise its own devices leave on its hold
 #                  capacitors when they sample
 
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
+
 namespace eval noise {
 
     variable window 8e-9
@@ -22,10 +24,6 @@ namespace eval noise {
 
     proc fail {message} {
         return -code error "noise: $message"
-    }
-
-    proc is_number {text} {
-        regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text
     }
 
     # wrdata with vector names: a header row, then frequency and densities
@@ -38,27 +36,7 @@ namespace eval noise {
             close $handle
             fail "$path has no frequency header"
         }
-        set rows {}
-        set number 1
-        while {[gets $handle line] >= 0} {
-            incr number
-            if {[string trim $line] eq ""} {
-                continue
-            }
-            set fields [regexp -all -inline {\S+} $line]
-            if {[llength $fields] != [llength $header]} {
-                close $handle
-                fail "$path line $number has [llength $fields] fields, [llength $header] expected"
-            }
-            foreach field $fields {
-                if {![is_number $field]} {
-                    close $handle
-                    fail "$path line $number: '$field' is not a number"
-                }
-            }
-            lappend rows $fields
-        }
-        close $handle
+        set rows [measure::read_rows $handle $path [llength $header] 1]
         if {[llength $rows] < 2} {
             fail "$path holds no spectrum"
         }
@@ -151,7 +129,7 @@ namespace eval noise {
         }
         close $handle
         foreach name {in_offset cin cf} {
-            if {![dict exists $figures $name] || ![is_number [dict get $figures $name]]} {
+            if {![dict exists $figures $name] || ![measure::is_number [dict get $figures $name]]} {
                 fail "$log has no number for $name"
             }
         }

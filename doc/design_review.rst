@@ -49,7 +49,8 @@ not built yet, the entry says so, and signoff/pending lists the part.
      - Integrate-state ac and noise benches hold the operating point with a
        bench-only DC path across Cf (pole below 1 MHz) and fail unless IN is
        within 5 mV of VREF. Transient benches start with CLK high.
-     - ``ac`` and ``noise`` benches (operating-point check in the post step).
+     - ``ac`` bench (the deck stops without a figure) and ``noise`` bench
+       (its post step fails) when IN is more than 5 mV from VREF.
    * - 3
      - The transistor-level logic starts in an arbitrary state, and toggling
        EN restarts the bias for up to 10 µs, 1000 windows of a bench.
@@ -79,8 +80,12 @@ not built yet, the entry says so, and signoff/pending lists the part.
        VREF 0.4 ns before integration starts.
      - medium
      - The comparator evaluates on an internal pulse of about 1 ns from the
-       CLK rising edge. Its input pair is an lvt nfet.
-     - ``comparator`` bench (pulse width, kickback); ``pedestal`` bench.
+       CLK rising edge, behind a track-and-hold that opens only while it
+       decides. Its input pair is an lvt nfet. The comparator bench still
+       shows 2.0 fC on INP and 1.1 fC on INN flowing 1.7 to 2.5 ns after
+       the edge, so the kickback does not yet land 0.8 ns before the switch
+       opens.
+     - ``comparator`` bench (kickback in each phase); ``pedestal`` bench.
    * - 7
      - With a pfet lvt pair (0.15 to 0.25 pF) and a 4 kΩ switch the reset loop
        has a 0.5 to 0.67 ns slowest mode and 45 to 53° of margin, and a
@@ -89,7 +94,9 @@ not built yet, the entry says so, and signoff/pending lists the part.
      - VREF is 0.7 V with an lvt nfet pair. A wide switch of about 1 kΩ does
        the bulk of the reset and is drained before the minimum switch ramps.
        The phase-margin row takes the lower of the two states. PRBS7 ones
-       alternate 2 µA and 0.25 µA.
+       alternate 2 µA and 0.25 µA. The slowest reset mode is 0.46 ns at tt
+       with the minimum switch alone, above the 0.35 ns target, while the
+       16 fC residual is 0.052 fC.
      - ``ac`` bench (both states); ``frontend`` bench (residual of a 16 fC
        bit); ``prbs7`` bench.
    * - 8
@@ -100,7 +107,9 @@ not built yet, the entry says so, and signoff/pending lists the part.
        0.3 V/ns, stopping at a replica level, with the slope set by a bias
        current and a MIM capacitor.
      - ``pedestal`` bench at every corner and over 20 mismatch samples;
-       ``frontend`` bench (PHI slope).
+       ``frontend`` bench (PHI slope). The drop had to stop 0.25 V above
+       turn-off, with a 0.13 V/ns ramp, for 0.128 fC at tt; ff_cold misses
+       with 0.207 fC and is listed in signoff/pending.
    * - 9
      - A half step that raises the search threshold ends the search one code
        low, 0.17 fC at tt.
@@ -114,9 +123,12 @@ not built yet, the entry says so, and signoff/pending lists the part.
        OTA's integrate-state noise with the window counts its start sample
        twice.
      - high
-     - The estimate in section 3 counts the reset state once, frozen on Cin,
-       the OTA once at the end of the window, and weights only the current
-       sources by the window.
+     - The estimate (datasheet section 5) counts the reset state once,
+       frozen on Cin, the front end once at the end of the window, and
+       weights only the DAC and bias noise by the window. The OTA's noise
+       factor is 5.1, not 3: each lvt input device alone shows about 1.46
+       in this kit's model. The estimate is 0.082 fC at tt and 0.099 fC at
+       ss_hot.
      - ``noise`` bench.
    * - 11
      - The first plan's CPU table left out samples, the analog configuration

@@ -44,9 +44,9 @@ other three locked corners from `signoff sim ... --corner CORNER` runs.
 | bandwidth | ac | 201 MHz | ≥ 120 MHz | yes | met, worst 218 MHz at ff_cold |
 | phase_margin | ac | 58.8° | ≥ 55° | yes | met, worst 58.0° at ff_cold |
 | threshold_error | threshold | 0.092 fC | ≤ 0.15 fC | yes | missed: no figure at ss_cold, 11.5 fC at ss_hot, 0.286 fC at ff_cold |
-| power | prbs7 | 0.562 mW | ≤ 0.7 mW | yes | typical only |
+| power | prbs7 | 0.562 mW | ≤ 0.7 mW | yes | typical only (0.660 mW at ff_cold) |
 | prbs_typical | prbs7 | 127 bits | 127 bits | yes | typical only |
-| prbs_corners | prbs7 | 127 bits | 127 bits | yes | see signoff/pending |
+| prbs_corners | prbs7 | 127 bits | 127 bits | yes | missed: 80 bits at ss_cold, 88 at ss_hot; 127 at ff_cold |
 | startup | startup | 2.67 µs | ≤ 10 µs | yes | met, worst 4.30 µs at ss_cold |
 | overload (stretch) | overload | dark bit right | 1 bit | yes | not run |
 | logic_bench | logic | 0 failures | 0 | yes | no corner |

@@ -199,6 +199,13 @@ each entry, on the schematic.
        differ in every sample.
      - The pedestal bench takes the net current from OUT's slope after the
        release and removes it from the switch opening on.
+   * - In the whole sign-off run the threshold, overload and prbs7 rows
+       over every corner stopped with "logic has no schematic", while the
+       same benches ran under ``signoff sim`` at one corner.
+     - Rows whose corners change the supply make signoff read the ports of
+       every cell that a bench holds, and the logic cell named its netlist
+       only under ``netlist``.
+     - The logic cell's generated netlist is its ``schematic``.
    * - The integrator bandwidth fell from 576 MHz on the block bench to
        201 MHz in the receiver.
      - The comparator's hold capacitors put about 75 fF on OUT.

@@ -34,7 +34,8 @@ netlists of the blocks, with junction areas and estimated wire loads; no
 layout is drawn yet) and was printed by
 `signoff sim signoff/gandump.toml BENCH --corner tt`, the same benches that
 `make test` runs at every corner. The last column gives the worst of the
-other three locked corners from `signoff sim ... --corner CORNER` runs.
+other three locked corners. A CI run from a clean clone (`.ci/run`) printed
+the same figures and ended SIGNOFF OPEN, with every miss on the pending list.
 
 | Row | Bench | tt figure | Limit | Met at tt | Other corners |
 |---|---|---|---|---|---|
@@ -48,7 +49,7 @@ other three locked corners from `signoff sim ... --corner CORNER` runs.
 | prbs_typical | prbs7 | 127 bits | 127 bits | yes | typical only |
 | prbs_corners | prbs7 | 127 bits | 127 bits | yes | missed: 80 bits at ss_cold, 88 at ss_hot; 127 at ff_cold |
 | startup | startup | 2.67 µs | ≤ 10 µs | yes | met, worst 4.30 µs at ss_cold |
-| overload (stretch) | overload | dark bit right | 1 bit | yes | not run |
+| overload (stretch) | overload | dark bit right | 1 bit | yes | missed at ss_cold, ss_hot and ff_cold (stretch, gates nothing) |
 | logic_bench | logic | 0 failures | 0 | yes | no corner |
 | logic_reset | logic | 0 unknown outputs | 0 | yes | no corner |
 | ber, ber_stretch, model_agreement | model | not built | | no | |

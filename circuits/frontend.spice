@@ -11,7 +11,7 @@
 XOTA   VDD  VSS  IN   VREF OUT  IFE  ota
 
 * feedback capacitor, 50 fF
-XCF    IN   OUT  sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCF    IN   OUT  sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85                                             $ 50 fF
 
 * reset switches
 XSW    OUT  PHW  IN   VSS  sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ about 1k at 0.45 V overdrive

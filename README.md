@@ -29,9 +29,10 @@ each bench's CPU time, are in doc/failures.rst.
 
 The table gives each row of the specification with its figure at the typical
 corner (tt, 1.8 V, 27 °C), its limit, whether it is met there, and where the
-figure comes from. Every figure below comes from the schematic (transistor
-netlists of the blocks, with junction areas and estimated wire loads; no
-layout is drawn yet) and was printed by
+figure comes from. Every analog figure below comes from the schematic
+(transistor netlists of the blocks, with junction areas and estimated wire
+loads; no layout is drawn yet). The logic rows come from Icarus runs of the
+RTL and of the logic cell's netlist read back into Verilog. All were printed by
 `signoff sim signoff/gandump.toml BENCH --corner tt`, the same benches that
 `make test` runs at every corner. The last column gives the worst of the
 other three locked corners. A CI run from a clean clone (`.ci/run`) printed

@@ -39,7 +39,7 @@ Xbufq  aq 0 0 vddl vddl q  sky130_fd_sc_hd__buf_1
 * Device and stand-ins
 * ----------------------------------------------------------------------------
 
-.param vin = 0.7
+.param vin = 0.8
 Vdd    vdd  0 {vdd}
 Xdut   vdd 0 in iref d0 d1 d2 d3 d4 d5 h q dac
 
@@ -138,17 +138,17 @@ let x = -i(vdd)*1e6
 set idd36 = "$&x"
 
 * IN compliance, 50 mV either side at code 36
-alterparam vin=0.65
-reset
-op
-let x = i(vmin)*1e9
-set i36lo = "$&x"
 alterparam vin=0.75
 reset
 op
 let x = i(vmin)*1e9
+set i36lo = "$&x"
+alterparam vin=0.85
+reset
+op
+let x = i(vmin)*1e9
 set i36hi = "$&x"
-alterparam vin=0.7
+alterparam vin=0.8
 
 * code 63, then with the half step away too, which leaves the 400 nA source
 alterparam d0a=1

@@ -75,17 +75,17 @@ let last   = length(time)-1
 * Settling against the design bands
 * ----------------------------------------------------------------------------
 
-* band: VREF 0.65 to 0.75 V, IFE 7 to 13 uA, IDAC 864 to 1056 nA
-let ok_step   = (v(vref_step) ge 0.65) and (v(vref_step) le 0.75)
+* band: VREF 0.75 to 0.85 V, IFE 7 to 13 uA, IDAC 864 to 1056 nA
+let ok_step   = (v(vref_step) ge 0.75) and (v(vref_step) le 0.85)
 +             and (i(v.xstep.vmife) ge 7u) and (i(v.xstep.vmife) le 13u)
 +             and (i(v.xstep.vmidac) ge 864n) and (i(v.xstep.vmidac) le 1056n)
-let ok_fast   = (v(vref_fast) ge 0.65) and (v(vref_fast) le 0.75)
+let ok_fast   = (v(vref_fast) ge 0.75) and (v(vref_fast) le 0.85)
 +             and (i(v.xfast.vmife) ge 7u) and (i(v.xfast.vmife) le 13u)
 +             and (i(v.xfast.vmidac) ge 864n) and (i(v.xfast.vmidac) le 1056n)
-let ok_slow   = (v(vref_slow) ge 0.65) and (v(vref_slow) le 0.75)
+let ok_slow   = (v(vref_slow) ge 0.75) and (v(vref_slow) le 0.85)
 +             and (i(v.xslow.vmife) ge 7u) and (i(v.xslow.vmife) le 13u)
 +             and (i(v.xslow.vmidac) ge 864n) and (i(v.xslow.vmidac) le 1056n)
-let ok_glitch = (v(vref_glitch) ge 0.65) and (v(vref_glitch) le 0.75)
+let ok_glitch = (v(vref_glitch) ge 0.75) and (v(vref_glitch) le 0.85)
 +             and (i(v.xglitch.vmife) ge 7u) and (i(v.xglitch.vmife) le 13u)
 +             and (i(v.xglitch.vmidac) ge 864n) and (i(v.xglitch.vmidac) le 1056n)
 

@@ -85,7 +85,7 @@ Xclamp VDD    stack  amp   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.1
 Xidac  IDAC   pref   VDD  VDD sky130_fd_pr__pfet_01v8 w=2    l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ one unit, 960 nA
 Xife   IFE    pref   VDD  VDD sky130_fd_pr__pfet_01v8 w=2.08 l=4 ad=0.60 as=0.60 pd=4.74 ps=4.74 m=10 mult=10 $ 10.4 units
 Xvref  VREF   pref   VDD  VDD sky130_fd_pr__pfet_01v8 w=2    l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 mult=4 $ four units into Xr3
-Xr3    VREF   VSS    VSS  sky130_fd_pr__res_generic_nd w=0.5 l=779                                $ same type as R1 and R2, so VREF is a ratio
+Xr3    VREF   VSS    VSS  sky130_fd_pr__res_generic_nd w=0.5 l=898                                $ same type as R1 and R2, so VREF is a ratio
 Xcref  VREF   VSS    sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5                                     $ 2 pF against comparator kickback
 
 * ----------------------------------------------------------------------------

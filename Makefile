@@ -71,6 +71,7 @@ test: unit logic
 	@echo "signoff/pending:"
 	@cat signoff/pending
 	signoff run $(CONFIG)
+	signoff run signoff/frontend.toml
 
 clean:
 	rm -rf build

@@ -14,7 +14,7 @@ NETLIST  ?= build/logic/logic.spice
 export TMPDIR := /tmp
 export PDK_ROOT
 
-.PHONY: all logic logic-bench unit test clean
+.PHONY: all logic logic-bench unit test crossed mismatch clean
 
 # ----------------------------------------------------------------------------
 # Main job: whole receiver at the typical corner
@@ -72,6 +72,18 @@ test: unit logic
 	@cat signoff/pending
 	signoff run $(CONFIG)
 	signoff run signoff/frontend.toml
+
+# ----------------------------------------------------------------------------
+# Records outside CI
+# ----------------------------------------------------------------------------
+
+# block benches at the crossed corners of benches/crossed.toml
+crossed:
+	signoff sim benches/crossed.toml frontend comparator dac bias --out build/crossed
+
+# whole receiver over five fixed-seed mismatch samples at tt
+mismatch: logic
+	signoff sim $(CONFIG) threshold prbs7 --corner tt --samples 5 --out build/mismatch
 
 clean:
 	rm -rf build

@@ -36,7 +36,7 @@ Xbias   VDD VSS EN VREF IFE IDAC bias
 Xfe     VDD VSS CLK IN OUT VREF IFE frontend
 
 * decision
-Xcmp    VDD VSS CLK OUT VREF DEC comparator
+Xcmp    VDD VSS CLK OUT VREF DEC VB VCAS comparator
 
 * threshold
 Xdac    VDD VSS IN IDAC D0 D1 D2 D3 D4 D5 H Q dac

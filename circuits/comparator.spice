@@ -40,9 +40,9 @@ Xtp1  TRN   CLK   VDD   VDD  sky130_fd_pr__pfet_01v8    w=0.42 l=0.15 ad=0.12 as
 Xtp2  TRN   ENX   VDD   VDD  sky130_fd_pr__pfet_01v8    w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
 
 * OUT-side track, low from CLK rise until e8 falls after CLK falls. Its
-* switch closes about 1 ns after CLK falls (0.9 ns at ff_cold), once the
-* integrator's minimum switch is off, so OUT's own amplifier takes the
-* charge of the last sample.
+* switch closes 0.9 to 2.1 ns after CLK falls (1.3 ns at tt), once the
+* integrator's minimum switch is off, so the integrator takes the charge
+* of the last sample in its integrate state.
 Xon1  TRP   CLK   o1    VSS  sky130_fd_pr__nfet_01v8    w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ opens both switches alike
 Xon2  o1    ENX   VSS   VSS  sky130_fd_pr__nfet_01v8    w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ opens both switches alike
 Xon3  TRP   e8    VSS   VSS  sky130_fd_pr__nfet_01v8    w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum

@@ -4,8 +4,9 @@
 
 .include ota.spice
 .include reset_driver.spice
+.include vb_pump.spice
 
-.subckt frontend VDD VSS CLK IN OUT VREF IFE
+.subckt frontend VDD VSS CLK IN OUT VREF IFE VB VCAS
 
 * amplifier, inverting input on IN
 XOTA   VDD  VSS  IN   VREF OUT  IFE  ota
@@ -13,17 +14,27 @@ XOTA   VDD  VSS  IN   VREF OUT  IFE  ota
 * feedback capacitor, 50 fF
 XCF    IN   OUT  sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85                                             $ 50 fF
 
-* reset switches
-XSW    OUT  PHW  IN   VSS  sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ about 1k at 0.45 V overdrive
-XSM    OUT  PHI  IN   VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum, 4.7k, least charge
+* reset switches, gates on VB
+XSW    OUT  PHW  IN   VSS  sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ about 1k at ss_cold
+XSM    OUT  PHI  IN   VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum, least charge
 
-* gate drive and pulse timing, biased from the IFE diode in the amplifier
-XDRV   VDD  VSS  CLK  VREF IFE  PHI  PHW  reset_driver
+* Dummy with both ends on IN. Its gate rises as PHW falls and takes back the
+* channel charge that the wide switch leaves on IN, which is a little more
+* than half of it while the minimum switch still conducts.
+XSD    IN   PHD  IN   VSS  sky130_fd_pr__nfet_01v8_lvt w=1.15 l=0.15 ad=0.33 as=0.33 pd=2.88 ps=2.88  $ 0.58 of XSW, set on the pedestal at tt and ss_cold
+
+* gate drive, biased from the IFE diode in the amplifier
+XDRV   VDD  VSS  CLK  VREF IFE  VB   VCAS PHI  PHW  PHD  reset_driver
+
+* boosted rail and cascode bias
+XPMP   VDD  VSS  CLK  IFE  VB   VCAS vb_pump
 
 * PHI runs clear of IN; the last term is its shielded crossing
 Cw_in     IN   VSS  5f     $ wire estimate
 Cw_out    OUT  VSS  5f     $ wire estimate
 Cw_phi    PHI  VSS  2f     $ wire estimate
+Cw_phw    PHW  VSS  2f     $ wire estimate
+Cw_phd    PHD  VSS  2f     $ wire estimate
 Cw_phi_in PHI  IN   0.01f  $ wire estimate
 
 .ends frontend

@@ -33,7 +33,7 @@ Cw_q     Q    VSS 2f
 Xbias   VDD VSS EN VREF IFE IDAC bias
 
 * integrator and reset
-Xfe     VDD VSS CLK IN OUT VREF IFE frontend
+Xfe     VDD VSS CLK IN OUT VREF IFE VB VCAS frontend
 
 * decision
 Xcmp    VDD VSS CLK OUT VREF DEC comparator

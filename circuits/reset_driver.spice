@@ -1,8 +1,10 @@
 * ============================================================================
-* reset_driver.spice      reset switch gates and slow-slope ramp
+* reset_driver.spice      reset switch gates on VB and slow-slope ramp
 * ============================================================================
 
-.subckt reset_driver VDD VSS CLK VREF NB PHI PHW
+.include vb_gate.spice
+
+.subckt reset_driver VDD VSS CLK VREF NB VB VCAS PHI PHW PHD
 
 * ----------------------------------------------------------------------------
 * Bias currents from the IFE diode
@@ -10,102 +12,179 @@
 
 * Unit current about 0.53 uA. Mirrors are whole multiples of one unit device
 * because the short and narrow standard devices do not scale with W.
-XNREF  PREF      NB        VSS   VSS  sky130_fd_pr__nfet_01v8     w=1    l=4    ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit
-XPREF  PREF      PREF      VDD   VDD  sky130_fd_pr__pfet_01v8     w=1    l=2    ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pmos unit
+XNREF  PREF      NB        VSS     VSS  sky130_fd_pr__nfet_01v8     w=1    l=4    ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit
+XPREF  PREF      PREF      VDD     VDD  sky130_fd_pr__pfet_01v8     w=1    l=2    ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pmos unit
 
-* replica feeds
-XPIH   HIGH      PREF      VDD   VDD  sky130_fd_pr__pfet_01v8     w=1    l=2    ad=0.29 as=0.29 pd=2.58 ps=2.58 m=3 $ three units
-XPIL   LOW       PREF      VDD   VDD  sky130_fd_pr__pfet_01v8     w=1    l=2    ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 $ two units
-XNIH   HIGH_GATE NB        VSS   VSS  sky130_fd_pr__nfet_01v8     w=1    l=4    ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit
-XNIL   LOW_GATE  NB        VSS   VSS  sky130_fd_pr__nfet_01v8     w=1    l=4    ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit
+* The replica levels sit near VDD at 1.62 V, so they are fed from VB. The
+* mirror tracks VB with its own diode, so no oxide sees more than VDD.
+XNRB   PREFB_C   NB        VSS     VSS  sky130_fd_pr__nfet_01v8     w=1    l=4    ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit
+XNRBC  PREFB     VDD       PREFB_C VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode, PREFB is near VB
+XPRB   PREFB     PREFB     VB      VB   sky130_fd_pr__pfet_01v8     w=1    l=2    ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pmos unit on VB
+XPIH   HIGH      PREFB     VB      VB   sky130_fd_pr__pfet_01v8     w=1    l=2    ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 $ four units
+XPIL   LOW       PREFB     VB      VB   sky130_fd_pr__pfet_01v8     w=1    l=2    ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 $ two units
+XNIH   HIGH_GATE NB        VSS     VSS  sky130_fd_pr__nfet_01v8     w=1    l=4    ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit
+XNIL   LOW_GATE  NB        VSS     VSS  sky130_fd_pr__nfet_01v8     w=1    l=4    ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit
 
 * ----------------------------------------------------------------------------
 * Local copy of VREF
 * ----------------------------------------------------------------------------
 
-* The replicas return three units into VR and a sink of three units from the
+* The replicas return four units into VR and a sink of four units from the
 * same mirror takes them, so the follower carries no net load and VREF none.
-XNVT   VR_TAIL   NB        VSS   VSS  sky130_fd_pr__nfet_01v8     w=1    l=4    ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 $ two units
-XNVP   VR_MIR    VREF      VR_TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=2   l=0.5  ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt, room for the tail at 0.7 V
-XNVN   VR        VR        VR_TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=2   l=0.5  ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XNVP
-XPVM   VR_MIR    VR_MIR    VDD   VDD  sky130_fd_pr__pfet_01v8     w=1    l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58 $ follower load mirror
-XPVO   VR        VR_MIR    VDD   VDD  sky130_fd_pr__pfet_01v8     w=1    l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches XPVM
-XNVC   VR        NB        VSS   VSS  sky130_fd_pr__nfet_01v8     w=1    l=4    ad=0.29 as=0.29 pd=2.58 ps=2.58 m=3 $ three units
-XCVR   VR        VSS       sky130_fd_pr__cap_mim_m3_1 w=7 l=7                                                   $ 0.1 pF, follower pole
+XNVT   VR_TAIL   NB        VSS     VSS  sky130_fd_pr__nfet_01v8     w=1    l=4    ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 $ two units
+XNVP   VR_MIR    VREF      VR_TAIL VSS  sky130_fd_pr__nfet_01v8_lvt w=2    l=0.5  ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt, room for the tail
+XNVN   VR        VR        VR_TAIL VSS  sky130_fd_pr__nfet_01v8_lvt w=2    l=0.5  ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XNVP
+XPVM   VR_MIR    VR_MIR    VDD     VDD  sky130_fd_pr__pfet_01v8     w=1    l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58 $ follower load mirror
+XPVO   VR        VR_MIR    VDD     VDD  sky130_fd_pr__pfet_01v8     w=1    l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches XPVM
+XNVC   VR        NB        VSS     VSS  sky130_fd_pr__nfet_01v8     w=1    l=4    ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 $ four units
+XCVR   VR        VSS       sky130_fd_pr__cap_mim_m3_1 w=7 l=7                                                     $ 0.1 pF, follower pole
 
 * ----------------------------------------------------------------------------
 * Switch replicas and knee levels
 * ----------------------------------------------------------------------------
 
-* Copies of the minimum switch with their sources on VR. HIGH carries two
+* Copies of the minimum switch with their sources on VR. HIGH carries three
 * units, just above turn-off; LOW carries one unit over 100 copies, 5 nA
-* each, about 0.2 V below turn-off.
-XMRH   HIGH      HIGH      VR    VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ copy of the minimum switch, two units
-XMRL   LOW       LOW       VR    VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=100 $ 100 minimum copies at 5 nA each
+* each, below turn-off.
+XMRH   HIGH      HIGH      VR      VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ copy of the minimum switch, three units
+XMRL   LOW       LOW       VR      VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=100 $ 100 minimum copies at 5 nA each
 
-* pmos knees, each the replica of a device on PHI
-XPHR   HIGH      HIGH_GATE HIGH_GATE VDD sky130_fd_pr__pfet_01v8  w=10   l=0.15 ad=2.9  as=2.9  pd=21   ps=21   $ 10x XMFD, lifts the knee
-XPLR   LOW       LOW_GATE  LOW_GATE  VDD sky130_fd_pr__pfet_01v8  w=0.5  l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ same as XMPS
-XCHG   HIGH_GATE VSS       sky130_fd_pr__cap_mim_m3_1 w=7 l=7                                                   $ holds the knee as PHI swings
-XCLG   LOW_GATE  VSS       sky130_fd_pr__cap_mim_m3_1 w=7 l=7                                                   $ holds the LOW knee, as XCHG
+* pmos level shifts, each the replica of a device on PHI
+XPHR   HIGH      HIGH_GATE HIGH_GATE VB sky130_fd_pr__pfet_01v8     w=10   l=0.15 ad=2.9  as=2.9  pd=21   ps=21   $ 10x XMFD, lifts the knee
+XPLR   LOW       LOW_GATE  LOW_GATE  VB sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, sets the stop with XMPS
+XCHG   HIGH_GATE VSS       sky130_fd_pr__cap_mim_m3_1 w=7 l=7                                                     $ holds the knee as PHI swings
+XCLG   LOW_GATE  VSS       sky130_fd_pr__cap_mim_m3_1 w=7 l=7                                                     $ holds the stop, as XCHG
 
 * ----------------------------------------------------------------------------
 * Clock timing
 * ----------------------------------------------------------------------------
 
 * clock buffer
-XI1N   CLKB      CLK       VSS   VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ light load on CLK
-XI1P   CLKB      CLK       VDD   VDD  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice XI1N for equal edges
-XI2N   CLKBUF    CLKB      VSS   VSS  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ fans out to four gates
-XI2P   CLKBUF    CLKB      VDD   VDD  sky130_fd_pr__pfet_01v8     w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.84 ps=3.84 $ twice XI2N for equal edges
+XI1N   CLKB      CLK       VSS     VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ light load on CLK
+XI1P   CLKB      CLK       VDD     VDD  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice XI1N for equal edges
+XI2N   CLKBUF    CLKB      VSS     VSS  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ fans out to three gates
+XI2P   CLKBUF    CLKB      VDD     VDD  sky130_fd_pr__pfet_01v8     w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.84 ps=3.84 $ twice XI2N for equal edges
 
-* starved stage, rising edge delayed about 0.2 ns to DELAY1
-XS1P   SLOW1     CLKBUF    VDD   VDD  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, quick reset of SLOW1
-XS1N   SLOW1     CLKBUF    STARVE1 VSS sky130_fd_pr__nfet_01v8    w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, its current set by XS1I
-XS1I   STARVE1   NB        VSS   VSS  sky130_fd_pr__nfet_01v8     w=5    l=0.5  ad=1.45 as=1.45 pd=10.6 ps=10.6 $ 10 uA, same as the IFE diode
-XI3N   DELAY1    SLOW1     VSS   VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter
-XI3P   DELAY1    SLOW1     VDD   VDD  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice XI3N for equal edges
-XI4N   DELAY1B   DELAY1    VSS   VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter
-XI4P   DELAY1B   DELAY1    VDD   VDD  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice XI4N for equal edges
+* starved stage, rising edge delayed about 1.0 ns to DELAY
+XS1P   SLOW      CLKBUF    VDD     VDD  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ quick reset of SLOW
+XS1N   SLOW      CLKBUF    STARVE  VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, XS1I sets the current
+XS1I   STARVE    NB        VSS     VSS  sky130_fd_pr__nfet_01v8     w=5    l=0.5  ad=1.45 as=1.45 pd=10.6 ps=10.6 $ 10 uA, copy of the IFE diode
+XCS1   SLOW      VSS       sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7                                                 $ 5.8 fF, sets the delay
+XI3N   DELAY     SLOW      VSS     VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ lvt, sharp switch on the ramp at 1.62 V
+XI3P   DELAY     SLOW      VDD     VDD  sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt, as XI3N
 
-* starved stage, rising edge delayed about 0.95 ns to DELAY2
-XS2P   SLOW2     CLKBUF    VDD   VDD  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, quick reset of SLOW2
-XS2N   SLOW2     CLKBUF    STARVE2 VSS sky130_fd_pr__nfet_01v8    w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, its current set by XS2I
-XS2I   STARVE2   NB        VSS   VSS  sky130_fd_pr__nfet_01v8     w=2.5  l=0.5  ad=0.73 as=0.73 pd=6.08 ps=6.08 $ 5 uA
-XCS2   SLOW2     VSS       sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1                                               $ 3 fF, sets the delay
-XI5N   DELAY2    SLOW2     VSS   VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter
-XI5P   DELAY2    SLOW2     VDD   VDD  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice XI5N for equal edges
+* second starved stage, DELAY_LATE about 0.3 ns after DELAY
+XS3P   SLOW_LATE DELAY     VDD     VDD  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ quick reset of SLOW_LATE
+XS3N   SLOW_LATE DELAY     STARVE_LATE VSS sky130_fd_pr__nfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, XS3I sets the current
+XS3I   STARVE_LATE NB      VSS     VSS  sky130_fd_pr__nfet_01v8     w=5    l=0.5  ad=1.45 as=1.45 pd=10.6 ps=10.6 $ 10 uA, copy of the IFE diode
+XCS3   SLOW_LATE VSS       sky130_fd_pr__cap_mim_m3_1 w=1   l=1                                                   $ 2 fF, sets the delay
+XI6N   DELAY_LATE SLOW_LATE VSS    VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as XI3N
+XI6P   DELAY_LATE SLOW_LATE VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XI3P
 
-* Wide switch gate, high from DELAY1 rising to DELAY2 rising. CLKB keeps it
-* low through the clock's falling edge, where DELAY2 falls before DELAY1B
-* rises and would otherwise glitch the wide switch on.
-XW1N   PHW       DELAY1B   VSS   VSS  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ sharp release
-XW2N   PHW       DELAY2    VSS   VSS  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ matches XW1N
-XW3N   PHW       CLKB      VSS   VSS  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ matches XW1N
-XW1P   NOR_1     DELAY1B   VDD   VDD  sky130_fd_pr__pfet_01v8     w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.6  ps=5.6  $ three in series
-XW2P   NOR_2     DELAY2    NOR_1 VDD  sky130_fd_pr__pfet_01v8     w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.6  ps=5.6  $ matches XW1P
-XW3P   PHW       CLKB      NOR_2 VDD  sky130_fd_pr__pfet_01v8     w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.6  ps=5.6  $ matches XW1P
+* Stall detector: HOLD falls only when CLK has been high for some 15 ns,
+* which never happens while clocked. It turns the PHI pull-up back on, so
+* a stopped clock (and the operating point) leaves the switch closed.
+XS2P   HOLD      CLKBUF    VDD     VDD  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, quick reset of HOLD
+XS2N   HOLD      CLKBUF    HOLD_S  VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, its current set by XS2I
+XS2I   HOLD_S    NB        VSS     VSS  sky130_fd_pr__nfet_01v8     w=1    l=4    ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit
+XCS2   HOLD      VSS       sky130_fd_pr__cap_mim_m3_1 w=2 l=2                                                     $ 8 fF, about 15 ns
 
-* PHI pull-up enable, low from DELAY1 rising to the clock's falling edge
-XU1N   PULLUPB   CLKBUF    NAND_1 VSS sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ two in series, twice the minimum
-XU2N   NAND_1    DELAY1    VSS   VSS  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ matches XU1N
-XU1P   PULLUPB   CLKBUF    VDD   VDD  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ matches XU1N
-XU2P   PULLUPB   DELAY1    VDD   VDD  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ matches XU1N
+* VB back to VDD while the clock is stopped, through a pmos whose gate
+* comes from a level shift with the same weak dc path as the PHI pull-up
+XSTN   STALL     HOLD      VSS     VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter
+XSTP   STALL     HOLD      VDD     VDD  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, slow HOLD
+XSHS   VDD       VSS       VB      STALL   STALL_B STALL_G STALL_GB vb_shift
+XSKP   STALL_GB  VCAS      STALL_B VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=4    ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as XMKP
+XSDC   VB        STALL_GB  VDD     VB   sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ VB to VDD in 0.2 us
+
+* STALL stands still while clocked, so the pump lifts VB under a low side
+* held by charge. This capacitor makes that side follow VB up.
+XCSV   STALL_G   VB        sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5                                                 $ 40 fF, twice XCG in the shift
+
+* WIDE, high from the CLK rising edge until DELAY
+XWAN   WIDE      CLKB      VSS     VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+XWBN   WIDE      DELAY     VSS     VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+XWAP   WIDE_P    CLKB      VDD     VDD  sky130_fd_pr__pfet_01v8     w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.84 ps=3.84 $ two in series, four times XWAN
+XWBP   WIDE      DELAY     WIDE_P  VDD  sky130_fd_pr__pfet_01v8     w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.84 ps=3.84 $ matches XWAP
+
+* PHI pull-up enable, high from the CLK rising edge until DELAY_LATE, or
+* with HOLD low. The minimum switch keeps its full drive while it drains
+* the wide switch's release, and then drops to its knee.
+XPAN   PULLUP    CLKB      PULL_N  VSS  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ two in series, twice the minimum
+XPBN   PULLUP    DELAY_LATE PULL_N VSS  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ matches XPAN
+XPCN   PULL_N    HOLD      VSS     VSS  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ matches XPAN
+XPAP   PULL_P    CLKB      VDD     VDD  sky130_fd_pr__pfet_01v8     w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.84 ps=3.84 $ two in series, four times the minimum
+XPBP   PULLUP    DELAY_LATE PULL_P VDD  sky130_fd_pr__pfet_01v8     w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.84 ps=3.84 $ matches XPAP
+XPCP   PULLUP    HOLD      VDD     VDD  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum, acts only when stalled
+
+* DROP_SW, a pulse of two slow gates from DELAY_LATE. The drop device
+* has nearly shut off at its end, so PHI leaves the knee on the ramp alone.
+XK1N   DELAY_1   DELAY_LATE VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long L, slow stage
+XK1P   DELAY_1   DELAY_LATE VDD    VDD  sky130_fd_pr__pfet_01v8     w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long L, slow stage
+XK2N   DELAY_2   DELAY_1   VSS     VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long L, slow stage
+XK2P   DELAY_2   DELAY_1   VDD     VDD  sky130_fd_pr__pfet_01v8     w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long L, slow stage
+XKAN   DROP_SW   PULLUP    VSS     VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+XKBN   DROP_SW   DELAY_2   VSS     VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+XKAP   DROP_P    PULLUP    VDD     VDD  sky130_fd_pr__pfet_01v8     w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.84 ps=3.84 $ two in series, four times XKAN
+XKBP   DROP_SW   DELAY_2   DROP_P  VDD  sky130_fd_pr__pfet_01v8     w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.84 ps=3.84 $ matches XKAP
+
+* dummy pulse, DELAY to three slow gates later
+XL1N   LATE_B    DELAY     VSS     VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter
+XL1P   LATE_B    DELAY     VDD     VDD  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice XL1N for equal edges
+XL2N   LATE_2    LATE_B    VSS     VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long L, slow stage
+XL2P   LATE_2    LATE_B    VDD     VDD  sky130_fd_pr__pfet_01v8     w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long L, slow stage
+XL3N   LATE_3    LATE_2    VSS     VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long L, slow stage
+XL3P   LATE_3    LATE_2    VDD     VDD  sky130_fd_pr__pfet_01v8     w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long L, slow stage
+XL4N   LATE_4    LATE_3    VSS     VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long L, slow stage
+XL4P   LATE_4    LATE_3    VDD     VDD  sky130_fd_pr__pfet_01v8     w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long L, slow stage
 
 * ----------------------------------------------------------------------------
 * PHI, the minimum switch gate
 * ----------------------------------------------------------------------------
 
-XMPU   PHI       PULLUPB   VDD   VDD  sky130_fd_pr__pfet_01v8     w=1.5  l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ full VDD in about 0.15 ns
-XCRMP  PHI       VSS       sky130_fd_pr__cap_mim_m3_1 w=3 l=3                                                   $ 20 fF, with 12 fF of devices and wire
+* pull-up to VB; DROP_EN is the shift's own inverted input
+XSH    VDD       VSS       VB      PULLUP  DROP_EN PULL_G PULL_GB vb_shift
+XMPU   PHI       PULL_GB   VB      VB   sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ VB in 0.2 ns into 35 fF
 
-* fast drop, ends about 0.25 V above turn-off
-XMFD   DROP      HIGH_GATE PHI   VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a tenth of XPHR, which sets the drop knee
-XMFE   DROP      PULLUPB   VSS   VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ turns the drop on after the CLK falling edge
+* The shift holds PULL_GB low by charge only. This weak path to the
+* inverted input gives it a low level at dc as well, so the operating point
+* has the switch closed while CLK is high.
+XMKP   PULL_GB   VCAS      DROP_EN VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=4    ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, 0.1 V of droop in 1 ns
 
-* ramp from a 5.5 uA sink, through a knee that stops it near LOW
-XMPS   RAMP      LOW_GATE  PHI   VDD  sky130_fd_pr__pfet_01v8     w=0.5  l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ same as XPLR, firm stop
-XMRE   RAMP      PULLUPB   RAMP_SINK VSS sky130_fd_pr__nfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ turns the ramp sink on with the drop
-XMRI   RAMP_SINK NB        VSS   VSS  sky130_fd_pr__nfet_01v8     w=2.75 l=0.5  ad=0.8  as=0.8  pd=6.08 ps=6.08 $ 0.55 of the IFE diode
+* ramp capacitor
+XCRMP  PHI       VSS       sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2                                                 $ 10 fF, with 8 fF of devices and wire
+
+* fast drop, ends at the knee above turn-off
+XMFD   DROP      HIGH_GATE PHI     VB   sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a tenth of XPHR, which sets the knee
+XMFC   DROP_C    VDD       DROP    VSS  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode, DROP follows PHI up to VB
+XMFE   DROP_C    DROP_SW   VSS     VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.3  ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 100 uA, so XMFD stays in triode and DROP near PHI
+
+* Ramp from a 20 uA sink, stopping near LOW. The sink is steered rather
+* than switched, so the ramp starts at its own current and not with the
+* charge of a collapsed sink node.
+XMPS   RAMP      LOW_GATE  PHI     VB   sky130_fd_pr__pfet_01v8     w=5    l=0.15 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ full slope down to LOW
+XMRC   RAMP_C    VDD       RAMP    VSS  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode, RAMP follows PHI up to VB
+XMRE   RAMP_S    DROP_EN   RAMP_C  VSS  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch, as XMRC
+XMRF   RAMP_S    PULLUP    VDD     VSS  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ steers the sink to VDD, as XMRE
+XMRI   RAMP_S    NB        VSS     VSS  sky130_fd_pr__nfet_01v8     w=2.5  l=0.5  ad=0.73 as=0.73 pd=6.08 ps=6.08 m=4 $ 20 uA, four half-IFE units
+
+* ----------------------------------------------------------------------------
+* Wide switch gate and its antiphase dummy
+* ----------------------------------------------------------------------------
+
+XGW    VDD       VSS       VB      VCAS    WIDE    PHW     vb_gate
+
+* The dummy gate is pulled to VB only for the dummy pulse and then floats
+* through the window, so the ripple of VB never reaches IN through
+* the dummy's gate capacitance.
+XDAN   DUMMY_UP  LATE_B    VSS     VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+XDBN   DUMMY_UP  LATE_4    VSS     VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+XDAP   DUMMY_P   LATE_B    VDD     VDD  sky130_fd_pr__pfet_01v8     w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.84 ps=3.84 $ two in series, four times XDAN
+XDBP   DUMMY_UP  LATE_4    DUMMY_P VDD  sky130_fd_pr__pfet_01v8     w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.84 ps=3.84 $ matches XDAP
+XSHD   VDD       VSS       VB      DUMMY_UP DUMMY_B DUMMY_G DUMMY_GB vb_shift
+XDPU   DUMMY_YP  DUMMY_GB  VB      VB   sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ VB in 0.2 ns into 8 fF, small kick at turn-off
+XDPK   PHD       VCAS      DUMMY_YP VB  sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode, twice XDPU as in vb_gate
+XDPC   PHD       VDD       DUMMY_N VSS  sky130_fd_pr__nfet_01v8     w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1  ps=3.1  $ cascode, as XNC in vb_gate
+XDPD   DUMMY_N   WIDE      VSS     VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as XND in vb_gate
 
 .ends reset_driver

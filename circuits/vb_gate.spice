@@ -13,8 +13,8 @@
 XSH    VDD    VSS    VB     A      AB     G      GB     vb_shift
 
 * pull-up
-XPU    YP     GB     VB     VB   sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ VB in 0.2 ns into 10 fF
-XPC    Y      VCAS   YP     VB   sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four times XPU, so YP follows a falling Y
+XPU    YP     GB     VB     VB   sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ VB in 0.2 ns into 10 fF at ss_cold
+XPC    Y      VCAS   YP     VB   sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice XPU, so YP follows a falling Y
 
 * pull-down
 XNC    Y      VDD    YN     VSS  sky130_fd_pr__nfet_01v8     w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1  ps=3.1  $ three times XND, so YN follows a rising Y

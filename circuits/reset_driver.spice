@@ -69,15 +69,15 @@ XI2P   CLKBUF    CLKB      VDD     VDD  sky130_fd_pr__pfet_01v8     w=1.68 l=0.1
 XS1P   SLOW      CLKBUF    VDD     VDD  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ quick reset of SLOW
 XS1N   SLOW      CLKBUF    STARVE  VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, XS1I sets the current
 XS1I   STARVE    NB        VSS     VSS  sky130_fd_pr__nfet_01v8     w=5    l=0.5  ad=1.45 as=1.45 pd=10.6 ps=10.6 $ 10 uA, copy of the IFE diode
-XCS1   SLOW      VSS       sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7                                                 $ 5.8 fF, sets the delay
+XCS1   SLOW      VSS       sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6                                                 $ 5.1 fF, sets the delay
 XI3N   DELAY     SLOW      VSS     VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ lvt, sharp switch on the ramp at 1.62 V
 XI3P   DELAY     SLOW      VDD     VDD  sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt, as XI3N
 
-* second starved stage, DELAY_LATE about 0.3 ns after DELAY
+* second starved stage, DELAY_LATE about 0.4 ns after DELAY
 XS3P   SLOW_LATE DELAY     VDD     VDD  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ quick reset of SLOW_LATE
 XS3N   SLOW_LATE DELAY     STARVE_LATE VSS sky130_fd_pr__nfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, XS3I sets the current
 XS3I   STARVE_LATE NB      VSS     VSS  sky130_fd_pr__nfet_01v8     w=5    l=0.5  ad=1.45 as=1.45 pd=10.6 ps=10.6 $ 10 uA, copy of the IFE diode
-XCS3   SLOW_LATE VSS       sky130_fd_pr__cap_mim_m3_1 w=1   l=1                                                   $ 2 fF, sets the delay
+XCS3   SLOW_LATE VSS       sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2                                                 $ 2.9 fF, sets the delay
 XI6N   DELAY_LATE SLOW_LATE VSS    VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as XI3N
 XI6P   DELAY_LATE SLOW_LATE VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XI3P
 
@@ -131,6 +131,10 @@ XKBP   DROP_SW   DELAY_2   DROP_P  VDD  sky130_fd_pr__pfet_01v8     w=1.68 l=0.1
 * dummy pulse, DELAY to three slow gates later
 XL1N   LATE_B    DELAY     VSS     VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter
 XL1P   LATE_B    DELAY     VDD     VDD  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice XL1N for equal edges
+XL5N   LATE_C    LATE_B    VSS     VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter
+XL5P   LATE_C    LATE_B    VDD     VDD  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice XL5N for equal edges
+XL6N   LATE_D    LATE_C    VSS     VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter
+XL6P   LATE_D    LATE_C    VDD     VDD  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice XL6N for equal edges
 XL2N   LATE_2    LATE_B    VSS     VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long L, slow stage
 XL2P   LATE_2    LATE_B    VDD     VDD  sky130_fd_pr__pfet_01v8     w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long L, slow stage
 XL3N   LATE_3    LATE_2    VSS     VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long L, slow stage
@@ -177,13 +181,13 @@ XGW    VDD       VSS       VB      VCAS    WIDE    PHW     vb_gate
 * The dummy gate is pulled to VB only for the dummy pulse and then floats
 * through the window, so the ripple of VB never reaches IN through
 * the dummy's gate capacitance.
-XDAN   DUMMY_UP  LATE_B    VSS     VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+XDAN   DUMMY_UP  LATE_D    VSS     VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
 XDBN   DUMMY_UP  LATE_4    VSS     VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
-XDAP   DUMMY_P   LATE_B    VDD     VDD  sky130_fd_pr__pfet_01v8     w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.84 ps=3.84 $ two in series, four times XDAN
+XDAP   DUMMY_P   LATE_D    VDD     VDD  sky130_fd_pr__pfet_01v8     w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.84 ps=3.84 $ two in series, four times XDAN
 XDBP   DUMMY_UP  LATE_4    DUMMY_P VDD  sky130_fd_pr__pfet_01v8     w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.84 ps=3.84 $ matches XDAP
 XSHD   VDD       VSS       VB      DUMMY_UP DUMMY_B DUMMY_G DUMMY_GB vb_shift
-XDPU   DUMMY_YP  DUMMY_GB  VB      VB   sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ VB in 0.2 ns into 8 fF, small kick at turn-off
-XDPK   PHD       VCAS      DUMMY_YP VB  sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode, twice XDPU as in vb_gate
+XDPU   DUMMY_YP  DUMMY_GB  VB      VB   sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ VB in 0.15 ns into 8 fF at ss_hot
+XDPK   PHD       VCAS      DUMMY_YP VB  sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode, twice XDPU as in vb_gate
 XDPC   PHD       VDD       DUMMY_N VSS  sky130_fd_pr__nfet_01v8     w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1  ps=3.1  $ cascode, as XNC in vb_gate
 XDPD   DUMMY_N   WIDE      VSS     VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as XND in vb_gate
 

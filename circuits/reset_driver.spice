@@ -160,7 +160,7 @@ XCRMP  PHI       VSS       sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2               
 
 * fast drop, ends at the knee above turn-off
 XMFD   DROP      HIGH_GATE PHI     VB   sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a tenth of XPHR, which sets the knee
-XMFC   DROP_C    VDD       DROP    VSS  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode, DROP follows PHI up to VB
+XMFC   DROP_C    VDD       DROP    VSS  sky130_fd_pr__nfet_01v8     w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode, DROP follows PHI up to VB; wide, so DROP_C stays above VSS
 XMFE   DROP_C    DROP_SW   VSS     VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.3  ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 100 uA, so XMFD stays in triode and DROP near PHI
 
 * Ramp from a 20 uA sink, stopping near LOW. The sink is steered rather

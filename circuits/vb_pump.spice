@@ -30,7 +30,7 @@ XTA    VB     PB     PA     VB   sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.
 XTB    VB     PA     PB     VB   sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XTA
 
 * reservoir
-XCRES  VB     VSS    sky130_fd_pr__cap_mim_m3_1 w=30 l=30                                              $ 1.8 pF, 50 mV ripple
+XCRES  VB     VSS    sky130_fd_pr__cap_mim_m3_1 w=32 l=32                                              $ 2 pF, under 50 mV of ripple at ff
 
 * clamp to VDD, and VDD's path into VB while the clock is stopped
 XCL    VDD    VDD    VB     VB   sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ holds VB below VREF + 1.78 V at ff

@@ -11,12 +11,9 @@
 * ----------------------------------------------------------------------------
 
 * Unit current about 0.53 uA. Mirrors are whole multiples of one unit device
-* because the short and narrow standard devices do not scale with W.
-XNREF  PREF      NB        VSS     VSS  sky130_fd_pr__nfet_01v8     w=1    l=4    ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit
-XPREF  PREF      PREF      VDD     VDD  sky130_fd_pr__pfet_01v8     w=1    l=2    ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pmos unit
-
-* The replica levels sit near VDD at 1.62 V, so they are fed from VB. The
-* mirror tracks VB with its own diode, so no oxide sees more than VDD.
+* because the short and narrow standard devices do not scale with W. The
+* replica levels sit near VDD at 1.62 V, so they are fed from VB, by a pmos
+* mirror that tracks VB with its own diode, so no oxide sees more than VDD.
 XNRB   PREFB_C   NB        VSS     VSS  sky130_fd_pr__nfet_01v8     w=1    l=4    ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit
 XNRBC  PREFB     VDD       PREFB_C VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode, PREFB is near VB
 XPRB   PREFB     PREFB     VB      VB   sky130_fd_pr__pfet_01v8     w=1    l=2    ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pmos unit on VB

@@ -92,6 +92,7 @@ XSTN   STALL     HOLD      VSS     VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.1
 XSTP   STALL     HOLD      VDD     VDD  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, slow HOLD
 XSHS   VDD       VSS       VB      STALL   STALL_B STALL_G STALL_GB vb_shift
 XSKP   STALL_GB  VCAS      STALL_B VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=4    ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as XMKP
+XSLK   STALL_G   STALL     STALL   VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as XMLK
 XSDC   VB        STALL_GB  VDD     VB   sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ VB to VDD in 0.2 us
 
 * STALL stands still while clocked, so the pump lifts VB under a low side
@@ -152,6 +153,11 @@ XMPU   PHI       PULL_GB   VB      VB   sky130_fd_pr__pfet_01v8     w=4    l=0.1
 * has the switch closed while CLK is high.
 XMKP   PULL_GB   VCAS      DROP_EN VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=4    ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, 0.1 V of droop in 1 ns
 
+* With PULLUP low at dc (CLK held low) neither side has a level. This
+* leaker pulls PULL_G toward the input, so PULL_GB sits at VB and the pull-up
+* is off; clocked, it moves PULL_G by a few mV in a window.
+XMLK   PULL_G    PULLUP    PULLUP  VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ gate on source, leakage only
+
 * ramp capacitor
 XCRMP  PHI       VSS       sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2                                                 $ 10 fF, with 8 fF of devices and wire
 
@@ -183,6 +189,7 @@ XDBN   DUMMY_UP  LATE_4    VSS     VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.1
 XDAP   DUMMY_P   LATE_D    VDD     VDD  sky130_fd_pr__pfet_01v8     w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.84 ps=3.84 $ two in series, four times XDAN
 XDBP   DUMMY_UP  LATE_4    DUMMY_P VDD  sky130_fd_pr__pfet_01v8     w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.84 ps=3.84 $ matches XDAP
 XSHD   VDD       VSS       VB      DUMMY_UP DUMMY_B DUMMY_G DUMMY_GB vb_shift
+XDLK   DUMMY_G   DUMMY_UP  DUMMY_UP VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as XMLK
 XDPU   DUMMY_YP  DUMMY_GB  VB      VB   sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ VB in 0.15 ns into 8 fF at ss_hot
 XDPK   PHD       VCAS      DUMMY_YP VB  sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode, twice XDPU as in vb_gate
 XDPC   PHD       VDD       DUMMY_N VSS  sky130_fd_pr__nfet_01v8     w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1  ps=3.1  $ cascode, as XNC in vb_gate

@@ -21,7 +21,7 @@ XSM    OUT  PHI  IN   VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=
 * Dummy with both ends on IN. Its gate rises as PHW falls and takes back the
 * channel charge that the wide switch leaves on IN, which is a little more
 * than half of it while the minimum switch still conducts.
-XSD    IN   PHD  IN   VSS  sky130_fd_pr__nfet_01v8_lvt w=1.15 l=0.15 ad=0.33 as=0.33 pd=2.88 ps=2.88  $ 0.58 of XSW, set on the pedestal at tt and ss_cold
+XSD    IN   PHD  IN   VSS  sky130_fd_pr__nfet_01v8_lvt w=1.165 l=0.15 ad=0.34 as=0.34 pd=2.9 ps=2.9   $ 0.58 of XSW, balances the pedestal at ss_cold and ss_hot
 
 * gate drive, biased from the IFE diode in the amplifier
 XDRV   VDD  VSS  CLK  VREF IFE  VB   VCAS PHI  PHW  PHD  reset_driver

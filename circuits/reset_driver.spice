@@ -66,7 +66,7 @@ XI2P   CLKBUF    CLKB      VDD     VDD  sky130_fd_pr__pfet_01v8     w=1.68 l=0.1
 XS1P   SLOW      CLKBUF    VDD     VDD  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ quick reset of SLOW
 XS1N   SLOW      CLKBUF    STARVE  VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, XS1I sets the current
 XS1I   STARVE    NB        VSS     VSS  sky130_fd_pr__nfet_01v8     w=5    l=0.5  ad=1.45 as=1.45 pd=10.6 ps=10.6 $ 10 uA, copy of the IFE diode
-XCS1   SLOW      VSS       sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6                                                 $ 5.1 fF, sets the delay
+XCS1   SLOW      VSS       sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55                                               $ 4.8 fF, sets the delay
 XI3N   DELAY     SLOW      VSS     VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ lvt, sharp switch on the ramp at 1.62 V
 XI3P   DELAY     SLOW      VDD     VDD  sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt, as XI3N
 

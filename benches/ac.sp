@@ -44,10 +44,23 @@ Iac      0 in_load 0 ac 0
 * with 50 fF
 Rdc      in_load out_load 10meg
 
-* Reset with both switches closed: the wide switch gate is held high through
-* Rphw, 1 ohm when used and open otherwise.
-Vphw     phw_force 0 {vdd}
-Rphw     phw_force xdut.xfe.phw 1e15
+* The pump does not run at dc, so VB is held at VDD + 0.4 V, the lowest
+* level it reaches while clocked at the locked corners. With CLK high the
+* minimum switch's gate follows VB.
+Vvb      vb_force 0 {vdd + 0.4}
+Rvb      vb_force xdut.vb 1
+
+* The comparator's track gates come from level shifts that hold no level at
+* dc, so they are set here as they stand in each state: both closed while
+* integrating, the OUT side open in reset. Each resistor is 1 ohm when used
+* and open otherwise.
+Rgn      vb_force xdut.xcmp.gn 1
+Rgp_on   vb_force xdut.xcmp.gp 1
+Rgp_off  xdut.xcmp.gp 0 1e15
+
+* Reset with both switches closed: the wide switch gate is held at VB
+* through Rphw.
+Rphw     vb_force xdut.xfe.phw 1e15
 
 .control
 set num_threads=1
@@ -124,6 +137,8 @@ set pm_int = "$&pm_integrate"
 
 * reset state, minimum switch closed (CLK high at dc)
 alter @vclk[dc] = $vdd_value
+alter rgp_on = 1e15
+alter rgp_off = 1
 alter @vin_probe[acmag] = 1
 alter @vout_probe[acmag] = 0
 ac dec 40 1e6 1e10

@@ -58,7 +58,7 @@ Xcq    sq   VC   cq   VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1    ad=0.12 as=
 * that sits near IN, so a cell node moves by tens of mV instead of 0.4 V
 * when its bit changes, and the cascodes stay saturated in both states.
 Xdmpp  DUMP PG   VDD  VDD  sky130_fd_pr__pfet_01v8_hvt w=0.42 l=20   ad=0.12 as=0.12 pd=1.42 ps=1.42 m=15 mult=15 $ 15 PMOS units, above the largest steered current
-Xdmpn  DUMP DUMP VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=2    ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 0.72 V at 0.2 to 1.2 uA
+Xdmpn  DUMP DUMP VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=4    ad=0.12 as=0.12 pd=1.42 ps=1.42 $ near VREF at 0.2 to 1.2 uA, so steered cells hardly move
 Xcdmp  VSS  DUMP VSS  VSS  sky130_fd_pr__nfet_01v8     w=4    l=4    ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.13 pF holds DUMP while bits switch
 
 Xb0    VDD  VSS  IN   DUMP s0   D0  dac_bit

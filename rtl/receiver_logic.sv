@@ -89,8 +89,11 @@ module receiver_logic (
     end
 
     // DAC drive
-    assign d    = searching ? trial[6:1] : operating[6:1];
-    assign h    = searching ? trial[0]   : operating[0];
+    // In the cycle after the search the operating register still holds the
+    // old result, so the DAC keeps the final trial until the new one is in.
+    wire trial_drive = searching | (finished & ~done);
+    assign d    = trial_drive ? trial[6:1] : operating[6:1];
+    assign h    = trial_drive ? trial[0]   : operating[0];
     assign q    = searching;
     assign code = result[6:1];
 

@@ -69,6 +69,28 @@ module logic_tb;
         repeat (count) @(posedge clk);
     endtask
 
+    // the DAC goes from the final trial straight to the operating code
+    logic [5:0] last_trial;
+    logic       q_before = 1'b0;
+    integer     after_search = 0;
+    integer     operating_code;
+
+    always @(posedge clk) begin
+        #(1.0);
+        operating_code = (code + thr > 63) ? 63 : code + thr;
+        if (q_before && !q)
+            after_search = 3;
+        if (after_search > 0) begin
+            check(d == last_trial || d == operating_code,
+                  $sformatf("DAC code %0d after the search, %0d or %0d expected",
+                            d, last_trial, operating_code));
+            after_search = after_search - 1;
+        end
+        if (q)
+            last_trial = d;
+        q_before = q;
+    end
+
     // calibrate with a dark current and check the rounding to the nearest half step
     task automatic calibrate(input real dark);
         real final_threshold;

@@ -52,7 +52,7 @@ set num_threads=1
 * KLU takes a third off the logic's matrix time; .noise, which it breaks,
 * is not run here.
 option klu
-save v(dout) v(dclk) v(vdd) v(done) i(vsupply)
+save v(dout) v(dclk) v(vdd) v(done) i(vsupply) v(xdut.xcore.out) v(xdut.xcore.vref)
 tran 0.1n 1700n 0 1n
 
 * calibration ends before the pattern starts
@@ -63,6 +63,15 @@ if calibrated = 0
   echo "calibration not done by the first bit"
   let failed = missing_vector
 end
+
+* OUT against VREF as each of four bits is sampled: a 0.25 uA one after a
+* 2 uA one (bit 1) and after a zero (bit 13), a zero after a 2 uA one (bit 7)
+* and after a zero (bit 9). Bit k is sampled at 410 + 10 k ns.
+let signal_mv = (v(xdut.xcore.out) - v(xdut.xcore.vref))*1e3
+meas tran weak_after_strong_mv find signal_mv at=420n
+meas tran weak_after_zero_mv   find signal_mv at=540n
+meas tran zero_after_strong_mv find signal_mv at=480n
+meas tran zero_after_zero_mv   find signal_mv at=500n
 
 * supply power over the pattern
 let supply_power = -v(vdd) * i(vsupply)

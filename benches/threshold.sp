@@ -62,9 +62,12 @@ Cw_dclk  dclk 0 5f
 set num_threads=1
 
 * KLU takes a third off the logic's matrix time; .noise, which it breaks,
-* is not run here.
-option klu
-save v(dout) v(dclk) v(vdd) v(done) v(xdut.xcore.out) v(xdut.xcore.vref)
+* is not run here. A tenth of a fC on Cf is 2 mV at OUT, and at the default
+* truncation tolerance the windows here read up to 3 mV off a 5 ps run, so
+* trtol is 1.
+option klu trtol=1
+save v(dout) v(dclk) v(vdd) v(done) v(xdut.xcore.xcmp.hp) v(xdut.xcore.xcmp.hn)
++    v(xdut.xcore.xcmp.p)
 tran 0.1n 452n 0 0.5n
 
 * calibration ends before the first window
@@ -76,14 +79,29 @@ if calibrated = 0
   let failed = missing_vector
 end
 
-* OUT against VREF as the comparator samples it
-let signal = v(xdut.xcore.out) - v(xdut.xcore.vref)
-meas tran at_8     find signal at=370.05n
-meas tran above_8  find signal at=380.05n
-meas tran below_8  find signal at=390.05n
-meas tran at_15    find signal at=420.05n
-meas tran above_15 find signal at=430.05n
-meas tran below_15 find signal at=440.05n
+* The held inputs as the StrongARM starts, 50 ps after its tail gate
+* rises. They carry the track switches' unequal charge, which the
+* calibration takes in and OUT against VREF does not show.
+let held = v(xdut.xcore.xcmp.hp) - v(xdut.xcore.xcmp.hn)
+let tail_level = v(xdut.xcore.xcmp.p) / v(vdd)
+meas tran start_8     when tail_level=0.5 rise=1 td=370n
+meas tran start_a8    when tail_level=0.5 rise=1 td=380n
+meas tran start_b8    when tail_level=0.5 rise=1 td=390n
+meas tran start_15    when tail_level=0.5 rise=1 td=420n
+meas tran start_a15   when tail_level=0.5 rise=1 td=430n
+meas tran start_b15   when tail_level=0.5 rise=1 td=440n
+let read_8   = start_8 + 50p
+let read_a8  = start_a8 + 50p
+let read_b8  = start_b8 + 50p
+let read_15  = start_15 + 50p
+let read_a15 = start_a15 + 50p
+let read_b15 = start_b15 + 50p
+meas tran at_8     find held at=$&read_8
+meas tran above_8  find held at=$&read_a8
+meas tran below_8  find held at=$&read_b8
+meas tran at_15    find held at=$&read_15
+meas tran above_15 find held at=$&read_a15
+meas tran below_15 find held at=$&read_b15
 
 * decisions, as DOUT presents them one cycle later
 let dout_level = v(dout) / v(vdd)

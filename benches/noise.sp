@@ -1,4 +1,4 @@
-noise window noise estimate from .noise in the reset and integrate states
+noise window noise estimate from .noise in the reset, integrate and evaluation states
 * ============================================================================
 * noise.sp                window noise referred to IN, .noise estimate
 * ============================================================================
@@ -12,8 +12,9 @@ noise window noise estimate from .noise in the reset and integrate states
 
 Vsupply  vdd 0 {vdd}
 
-* CLK low holds the integrate state, high the reset state
-Vclk     clk_source 0 0
+* CLK low holds the integrate state, high the reset state; the transient
+* sees one rising edge at 3 ns
+Vclk     clk_source 0 dc 0 pulse(0 {vdd} 3n 100p 100p 1.9n 10n)
 Rclk     clk_source clk 50
 
 * ----------------------------------------------------------------------------
@@ -34,6 +35,26 @@ Rdc      in xdut.out 10meg
 * VREF driven through 1 F for the noise gain, then cut away
 Cinject  xdut.vref vref_inject 1
 Vinject  vref_inject 0 dc 0 ac 0
+
+* StrongARM held at its evaluation bias for .noise. The holders are joined
+* only for that run, through noiseless resistors; the pair's drain noise
+* then flows into Vhold_dm and Vhold_dp, and sa_out is their difference.
+Vhold_p  hold_p  0 dc 0
+Vhold_hp hold_hp 0 dc 0
+Vhold_hn hold_hn 0 dc 0
+Vhold_dm hold_dm 0 dc 0
+Vhold_dp hold_dp 0 dc 0
+Vhold_om hold_om 0 dc 0
+Vhold_op hold_op 0 dc 0
+Rhold_p  hold_p  xdut.xcmp.p  1e12 noisy=0
+Rhold_hp hold_hp xdut.xcmp.hp 1e12 noisy=0
+Rhold_hn hold_hn xdut.xcmp.hn 1e12 noisy=0
+Rhold_dm hold_dm xdut.xcmp.dm 1e12 noisy=0
+Rhold_dp hold_dp xdut.xcmp.dp 1e12 noisy=0
+Rhold_om hold_om xdut.xcmp.om 1e12 noisy=0
+Rhold_op hold_op xdut.xcmp.op 1e12 noisy=0
+Hdm      sa_out  sa_half vhold_dm 1
+Hdp      sa_half 0       vhold_dp -1
 
 .control
 set num_threads=1
@@ -87,7 +108,72 @@ noise v(xdut.xcmp.hp,xdut.xcmp.hn) itest dec 20 100 10g 1
 setplot previous
 wrdata sampled.dat all
 
-* reset state, minimum switch closed
+* ----------------------------------------------------------------------------
+* StrongARM evaluation
+* ----------------------------------------------------------------------------
+
+* One decision at balance: IN and OUT joined through 1k for the transient.
+* The pair integrates from the tail turning on (P at half VDD) until the
+* latch's nfets conduct and OM and OP leave VDD (their mean at 0.9 VDD).
+alter rdc = 1k
+save v(xdut.xcmp.p) v(xdut.xcmp.hp) v(xdut.xcmp.hn) v(xdut.xcmp.dm) v(xdut.xcmp.dp) v(xdut.xcmp.om) v(xdut.xcmp.op)
+tran 1p 3.6n 2.9n 1p
+let half_level = $vdd_value/2
+let latch_level = 0.9*$vdd_value
+let out_common = (v(xdut.xcmp.om) + v(xdut.xcmp.op))/2
+meas tran sa_start when v(xdut.xcmp.p)=half_level rise=1
+meas tran sa_end when out_common=latch_level fall=1 td=3n
+if sa_end <= sa_start
+  echo "error: the latch took over before the tail turned on"
+  let failed = missing_vector
+end
+let strongarm_time = sa_end - sa_start
+echo "strongarm_time = $&strongarm_time"
+let sa_mid = (sa_start + sa_end)/2
+set sa_mid_value = "$&sa_mid"
+meas tran p_mid  find v(xdut.xcmp.p)  at=$sa_mid_value
+meas tran hp_mid find v(xdut.xcmp.hp) at=$sa_mid_value
+meas tran hn_mid find v(xdut.xcmp.hn) at=$sa_mid_value
+meas tran dm_mid find v(xdut.xcmp.dm) at=$sa_mid_value
+meas tran dp_mid find v(xdut.xcmp.dp) at=$sa_mid_value
+meas tran om_mid find v(xdut.xcmp.om) at=$sa_mid_value
+meas tran op_mid find v(xdut.xcmp.op) at=$sa_mid_value
+let input_mid = (hp_mid + hn_mid)/2
+let discharge_mid = (dm_mid + dp_mid)/2
+let output_mid = (om_mid + op_mid)/2
+print p_mid input_mid discharge_mid output_mid
+set p_level = "$&p_mid"
+set input_level = "$&input_mid"
+set discharge_level = "$&discharge_mid"
+set output_level = "$&output_mid"
+* later analyses save every vector again
+delete all
+alter rdc = 10meg
+
+* the pair's noise at the held mid-evaluation bias, referred to HP
+alter @vhold_p[dc]  = $p_level
+alter @vhold_hp[dc] = $input_level
+alter @vhold_hn[dc] = $input_level
+alter @vhold_dm[dc] = $discharge_level
+alter @vhold_dp[dc] = $discharge_level
+alter @vhold_om[dc] = $output_level
+alter @vhold_op[dc] = $output_level
+foreach holder rhold_p rhold_hp rhold_hn rhold_dm rhold_dp rhold_om rhold_op
+  alter $holder = 1
+end
+alter @vhold_hp[acmag] = 1
+noise v(sa_out) vhold_hp dec 20 100 10g 1
+setplot previous
+wrdata strongarm.dat all
+foreach holder rhold_p rhold_hp rhold_hn rhold_dm rhold_dp rhold_om rhold_op
+  alter $holder = 1e12
+end
+
+* ----------------------------------------------------------------------------
+* Reset state
+* ----------------------------------------------------------------------------
+
+* minimum switch closed
 alter @vclk[dc] = $vdd_value
 noise v(in,xdut.vref) itest dec 20 100 10g 1
 setplot previous

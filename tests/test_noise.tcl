@@ -52,15 +52,23 @@ proc write_spectra {path spectra} {
     close $handle
 }
 
-proc run_directory {name {offset 1e-3} {cin 2.5e-13} {log_extra {}}} {
+# StrongARM spectra: each pair device 2 pA/rtHz at the output, a latch
+# device that must not count, and a gain of 2 mS from the input source
+proc strongarm_spectra {} {
+    set device {flat 2e-12}
+    set total [expr {sqrt(3) * 2e-12}]
+    spectra [list inoise_spectrum [list flat [expr {$total / 2e-3}]] onoise_spectrum [list flat $total] \
+                  onoise_m.xdut.xcmp.xinp.m0 $device onoise_m.xdut.xcmp.xinn.m0 $device \
+                  onoise_m.xdut.xcmp.xlnm.m0 $device] 1e2 1e10 100
+}
+
+proc run_directory {name {offset 1e-3} {cin 2.5e-13} {strongarm_time 1e-10}} {
     set directory [makeDirectory $name]
     set handle [open [file join $directory run.log] w]
     puts $handle "in_offset = $offset"
     puts $handle "cin = $cin"
     puts $handle "cf = 5e-14"
-    foreach line $log_extra {
-        puts $handle $line
-    }
+    puts $handle "strongarm_time = $strongarm_time"
     close $handle
     set flat {flat 1e-9}
     write_spectra [file join $directory reset.dat] \
@@ -72,6 +80,7 @@ proc run_directory {name {offset 1e-3} {cin 2.5e-13} {log_extra {}}} {
                        onoise_m.xdut.xfe.xota.m1 $flat] 1e3 1e12 400]
     write_spectra [file join $directory sampled.dat] \
         [spectra [list onoise_m.xdut.xcmp.xswp $flat onoise_m.xdut.xfe.xota.m1 $flat] 1e2 1e9 20]
+    write_spectra [file join $directory strongarm.dat] [strongarm_spectra]
     return $directory
 }
 
@@ -117,6 +126,27 @@ test window-shot "1 pA/rtHz over 8 ns is sqrt(4e-33) C" -body {
     expr {abs($charge / sqrt(1e-24 * 8e-9 / 2) - 1) < 0.02}
 } -result 1
 
+test sine-integral "Si(pi) and Si(30)" -body {
+    list [format %.5f [noise::sine_integral [expr {acos(-1)}]]] [format %.5f [noise::sine_integral 30]]
+} -result {1.85194 1.56676}
+
+# white noise integrated for T has the variance S / 2T
+test integration-white "1 nV/rtHz integrated for 100 ps is 1e-18 V^2/Hz over 2 T" -body {
+    set spectra [spectra {onoise_m.xdut.xcmp.xinp {flat 1e-9}} 1e2 1e10 100]
+    set variance [expr {[noise::integrate $spectra {.xcmp.} {noise::integration_weight 1e-10}]
+                        + [noise::integration_tail $spectra {.xcmp.} 1e-10]}]
+    expr {abs($variance / (1e-18 / 2e-10) - 1) < 0.01}
+} -result 1
+
+test refer-gain "output densities divided by the gain" -body {
+    lassign [noise::refer_to_input [strongarm_spectra]] header rows
+    format %.3e [lindex $rows 0 [lsearch $header onoise_m.xdut.xcmp.xinp.m0]]
+} -result 1.000e-09
+
+test refer-no-total "spectra without inoise fail" -body {
+    noise::refer_to_input [spectra {onoise_spectrum {flat 1e-9} onoise_m.xdut.xcmp.xinp {flat 1e-9}}]
+} -returnCodes error -match glob -result "*no inoise and onoise*"
+
 # ----------------------------------------------------------------------------
 # Whole estimate
 # ----------------------------------------------------------------------------
@@ -126,8 +156,33 @@ test estimate-terms "each term from its own state and devices" -body {
     list [format %.4f [expr {sqrt([dict get $terms reset]) * 1e15}]] \
          [format %.4f [expr {sqrt([dict get $terms ota]) * 1e15}]] \
          [format %.4f [expr {sqrt([dict get $terms current]) * 1e15}]] \
-         [format %.4f [expr {sqrt([dict get $terms comparator]) * 1e15}]]
-} -result {0.0079 0.0095 0.0632 0.0016}
+         [format %.4f [expr {sqrt([dict get $terms comparator]) * 1e15}]] \
+         [format %.4f [expr {sqrt([dict get $terms strongarm]) * 1e15}]]
+} -result {0.0079 0.0095 0.0632 0.0016 0.0050}
+
+# two pair devices at 1 nV/rtHz each: 1e-4 V rms over 100 ps, 1.4e-4 V over 50 ps
+test estimate-strongarm-time "half the integration time is sqrt 2 more charge" -body {
+    set terms [noise::estimate [run_directory short_evaluation 1e-3 2.5e-13 5e-11]]
+    expr {abs(sqrt([dict get $terms strongarm]) / (sqrt(2) * 5e-18) - 1) < 0.01}
+} -result 1
+
+test estimate-strongarm-missing "a missing StrongARM spectrum fails" -body {
+    set directory [run_directory strongarm_missing]
+    file delete [file join $directory strongarm.dat]
+    noise::estimate $directory
+} -returnCodes error -match glob -result "*cannot read*strongarm.dat*"
+
+test estimate-strongarm-no-time "a log without the integration time fails" -body {
+    set directory [run_directory strongarm_no_time]
+    set handle [open [file join $directory run.log] w]
+    puts $handle "in_offset = 1e-3\ncin = 2.5e-13\ncf = 5e-14"
+    close $handle
+    noise::estimate $directory
+} -returnCodes error -match glob -result "*no number for strongarm_time*"
+
+test estimate-strongarm-zero-time "a zero integration time fails" -body {
+    noise::estimate [run_directory strongarm_zero_time 1e-3 2.5e-13 0]
+} -returnCodes error -match glob -result "*integration time must be positive*"
 
 test estimate-offset "IN 6 mV from VREF fails" -body {
     noise::estimate [run_directory offset 6e-3]

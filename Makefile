@@ -14,7 +14,7 @@ NETLIST  ?= build/logic/logic.spice
 export TMPDIR := /tmp
 export PDK_ROOT
 
-.PHONY: all logic logic-bench unit test clean
+.PHONY: all logic logic-bench unit test strongarm-noise clean
 
 # ----------------------------------------------------------------------------
 # Main job: whole receiver at the typical corner
@@ -71,6 +71,24 @@ test: unit logic
 	@echo "signoff/pending:"
 	@cat signoff/pending
 	signoff run $(CONFIG)
+
+# ----------------------------------------------------------------------------
+# StrongARM noise by seeded transient, outside CI
+# ----------------------------------------------------------------------------
+
+# The bench runs from a copy of the configuration under build, so that
+# signoff run never picks it up; each corner takes about 25 minutes.
+STRONGARM_CORNERS ?= tt ss_hot
+STRONGARM_DIR     := build/strongarm
+
+strongarm-noise:
+	@mkdir -p $(STRONGARM_DIR)
+	@cp $(CONFIG) $(STRONGARM_DIR)/strongarm.toml
+	@printf '\n[[bench]]\nname    = "strongarm_noise"\ndeck    = "benches/strongarm_noise.sp"\ncell    = "comparator"\npost    = "tclsh scripts/noise.tcl flips $$SIGNOFF_DIR"\nminutes = 30\n' \
+	    >> $(STRONGARM_DIR)/strongarm.toml
+	@for corner in $(STRONGARM_CORNERS); do \
+	    signoff sim $(STRONGARM_DIR)/strongarm.toml strongarm_noise --corner $$corner --out $(STRONGARM_DIR)/$$corner || exit 1; \
+	done
 
 clean:
 	rm -rf build

@@ -113,18 +113,20 @@ wrdata sampled.dat all
 * ----------------------------------------------------------------------------
 
 * One decision at balance: IN and OUT joined through 1k for the transient.
-* The pair integrates from the tail turning on (P at half VDD) until the
-* latch's nfets conduct and OM and OP leave VDD (their mean at 0.9 VDD).
+* The pair integrates while DM and DP fall from VDD (their mean through
+* 0.98 VDD, after the kick of the tail's turn-on) until the latch's nfets
+* conduct and OM and OP leave VDD (their mean at 0.9 VDD).
 alter rdc = 1k
 save v(xdut.xcmp.p) v(xdut.xcmp.hp) v(xdut.xcmp.hn) v(xdut.xcmp.dm) v(xdut.xcmp.dp) v(xdut.xcmp.om) v(xdut.xcmp.op)
 tran 1p 3.6n 2.9n 1p
-let half_level = $vdd_value/2
+let start_level = 0.98*$vdd_value
 let latch_level = 0.9*$vdd_value
 let out_common = (v(xdut.xcmp.om) + v(xdut.xcmp.op))/2
-meas tran sa_start when v(xdut.xcmp.p)=half_level rise=1
+let discharge_common = (v(xdut.xcmp.dm) + v(xdut.xcmp.dp))/2
+meas tran sa_start when discharge_common=start_level fall=1 td=3n
 meas tran sa_end when out_common=latch_level fall=1 td=3n
 if sa_end <= sa_start
-  echo "error: the latch took over before the tail turned on"
+  echo "error: the latch took over before DM and DP fell"
   let failed = missing_vector
 end
 let strongarm_time = sa_end - sa_start

@@ -3,6 +3,9 @@
 # noise.tcl               window noise estimate from .noise spectra
 # ============================================================================
 # Usage: tclsh scripts/noise.tcl RUN_DIR
+#        tclsh scripts/noise.tcl flips RUN_DIR
+# The second form fits the flip probability logged by
+# benches/strongarm_noise.sp and sets it against that run's estimate.
 # RUN_DIR holds run.log and the spectra written by benches/noise.sp:
 #   reset.dat      IN - VREF, reset state, every device
 #   integrate.dat  IN - VREF, integrate state, every device
@@ -188,9 +191,8 @@ namespace eval noise {
         expr {4.0 * $feedback ** 2 * sin($phase) ** 2}
     }
 
-    proc estimate {directory} {
-        variable offset_limit
-        set log [file join $directory run.log]
+    # name = number lines of a run log; every name asked for must be there
+    proc read_figures {log names} {
         if {[catch {open $log} handle]} {
             fail "cannot read $log"
         }
@@ -201,11 +203,28 @@ namespace eval noise {
             }
         }
         close $handle
-        foreach name {in_offset cin cf strongarm_time} {
+        foreach name $names {
             if {![dict exists $figures $name] || ![measure::is_number [dict get $figures $name]]} {
                 fail "$log has no number for $name"
             }
         }
+        return $figures
+    }
+
+    # input-referred variance of the pair integrated for the given time
+    proc strongarm_variance {spectra patterns time} {
+        if {$time <= 0} {
+            fail "the StrongARM integration time must be positive"
+        }
+        set referred [refer_to_input $spectra]
+        expr {[integrate $referred $patterns [list noise::integration_weight $time]]
+              + [integration_tail $referred $patterns $time]}
+    }
+
+    proc estimate {directory} {
+        variable offset_limit
+        set log [file join $directory run.log]
+        set figures [read_figures $log {in_offset cin cf strongarm_time}]
         set offset [dict get $figures in_offset]
         if {abs($offset) > $offset_limit} {
             fail "IN is [format %.1f [expr {$offset * 1e3}]] mV from VREF at the operating point"
@@ -215,17 +234,12 @@ namespace eval noise {
         if {$input <= 0 || $feedback <= 0} {
             fail "capacitances must be positive"
         }
-        set evaluation [dict get $figures strongarm_time]
-        if {$evaluation <= 0} {
-            fail "the StrongARM integration time must be positive"
-        }
 
         set reset     [read_spectra [file join $directory reset.dat]]
         set integrate [read_spectra [file join $directory integrate.dat]]
         set output    [read_spectra [file join $directory output.dat]]
         set sampled   [read_spectra [file join $directory sampled.dat]]
-        set strongarm [refer_to_input [read_spectra [file join $directory strongarm.dat]]]
-        set pair {.xdut.xcmp.xinp. .xdut.xcmp.xinn.}
+        set strongarm [read_spectra [file join $directory strongarm.dat]]
 
         set terms [dict create]
         dict set terms reset [expr {$input ** 2 * [integrate $reset {.xdut.}]}]
@@ -233,16 +247,150 @@ namespace eval noise {
         dict set terms current [integrate $output {.xdut.xdac. .xdut.xbias.} \
             [list noise::window_weight $feedback]]
         dict set terms comparator [expr {$feedback ** 2 * [integrate $sampled {.xdut.xcmp.}]}]
-        set evaluated [expr {[integrate $strongarm $pair [list noise::integration_weight $evaluation]]
-                             + [integration_tail $strongarm $pair $evaluation]}]
-        dict set terms strongarm [expr {$feedback ** 2 * $evaluated}]
+        dict set terms strongarm [expr {$feedback ** 2 * [strongarm_variance $strongarm \
+            {.xdut.xcmp.xinp. .xdut.xcmp.xinn.} [dict get $figures strongarm_time]]}]
         return $terms
+    }
+
+    # ------------------------------------------------------------------------
+    # Flip probability of the StrongARM under injected noise
+    # ------------------------------------------------------------------------
+
+    # Phi(z) from erfc, Numerical Recipes' erfcc (fractional error 1.2e-7)
+    proc normal_cdf {z} {
+        set x [expr {-$z / sqrt(2.0)}]
+        set t [expr {1.0 / (1.0 + 0.5 * abs($x))}]
+        set tail [expr {$t * exp(-$x * $x - 1.26551223 + $t * (1.00002368 + $t * (0.37409196
+            + $t * (0.09678418 + $t * (-0.18628806 + $t * (0.27886807 + $t * (-1.13520398
+            + $t * (1.48851587 + $t * (-0.82215223 + $t * 0.17087277)))))))))}]
+        if {$x < 0} {
+            set tail [expr {2.0 - $tail}]
+        }
+        expr {0.5 * $tail}
+    }
+
+    # "flip OVERDRIVE DECISION" lines of a run log, grouped by overdrive as
+    # a dict of {cycles ones}
+    proc read_flips {log} {
+        if {[catch {open $log} handle]} {
+            fail "cannot read $log"
+        }
+        set groups [dict create]
+        set number 0
+        while {[gets $handle line] >= 0} {
+            incr number
+            if {![regexp {^flip\s} $line]} {
+                continue
+            }
+            set fields [regexp -all -inline {\S+} $line]
+            lassign $fields -> overdrive decision
+            if {[llength $fields] != 3 || ![measure::is_number $overdrive] || $decision ni {0 1}} {
+                close $handle
+                fail "$log line $number is not a flip: $line"
+            }
+            set key [expr {double($overdrive)}]
+            if {![dict exists $groups $key]} {
+                dict set groups $key {0 0}
+            }
+            lassign [dict get $groups $key] cycles ones
+            dict set groups $key [list [incr cycles] [expr {$ones + $decision}]]
+        }
+        close $handle
+        if {[dict size $groups] < 3} {
+            fail "$log holds flips at fewer than three overdrives"
+        }
+        return $groups
+    }
+
+    # Probit fit by maximum likelihood, P(1) = Phi(a v + b), by Newton steps
+    # from a slope that spans the levels; returns {offset sigma error} in
+    # volts, the last being the standard error of sigma.
+    proc fit_flips {groups} {
+        set levels [lsort -real [dict keys $groups]]
+        set below 0
+        set above 0
+        set mixed 0
+        dict for {level group} $groups {
+            lassign $group cycles ones
+            incr below [expr {$cycles - $ones}]
+            incr above $ones
+            if {$ones > 0 && $ones < $cycles} {
+                incr mixed
+            }
+        }
+        if {$above == 0 || $below == 0} {
+            fail "every decision is the same"
+        }
+        if {$mixed == 0} {
+            fail "no overdrive gives mixed decisions, so the spread is below the level step"
+        }
+        set span [expr {[lindex $levels end] - [lindex $levels 0]}]
+        set slope [expr {4.0 / $span}]
+        set intercept [expr {-$slope * ([lindex $levels 0] + [lindex $levels end]) / 2}]
+        for {set step 0} {$step < 100} {incr step} {
+            set gradient_a 0.0
+            set gradient_b 0.0
+            set hessian_aa 0.0
+            set hessian_ab 0.0
+            set hessian_bb 0.0
+            dict for {level group} $groups {
+                lassign $group cycles ones
+                set z [expr {$slope * $level + $intercept}]
+                set density [expr {exp(-0.5 * $z * $z) / sqrt(2 * acos(-1))}]
+                set probability [expr {min(max([normal_cdf $z], 1e-300), 1 - 1e-16)}]
+                set ratio_one [expr {$density / $probability}]
+                set ratio_zero [expr {$density / (1 - $probability)}]
+                set score [expr {$ones * $ratio_one - ($cycles - $ones) * $ratio_zero}]
+                set curvature [expr {$ones * $ratio_one * ($z + $ratio_one)
+                                     + ($cycles - $ones) * $ratio_zero * ($ratio_zero - $z)}]
+                set gradient_a [expr {$gradient_a + $score * $level}]
+                set gradient_b [expr {$gradient_b + $score}]
+                set hessian_aa [expr {$hessian_aa + $curvature * $level * $level}]
+                set hessian_ab [expr {$hessian_ab + $curvature * $level}]
+                set hessian_bb [expr {$hessian_bb + $curvature}]
+            }
+            set determinant [expr {$hessian_aa * $hessian_bb - $hessian_ab ** 2}]
+            if {$determinant <= 0} {
+                fail "the flip fit is singular"
+            }
+            set change_a [expr {($hessian_bb * $gradient_a - $hessian_ab * $gradient_b) / $determinant}]
+            set change_b [expr {($hessian_aa * $gradient_b - $hessian_ab * $gradient_a) / $determinant}]
+            set slope [expr {$slope + $change_a}]
+            set intercept [expr {$intercept + $change_b}]
+            if {abs($change_a) < 1e-9 * abs($slope) && abs($change_b) < 1e-9 * (1 + abs($intercept))} {
+                break
+            }
+        }
+        if {$slope <= 0} {
+            fail "the decisions fall as the overdrive rises"
+        }
+        set error [expr {sqrt($hessian_bb / $determinant) / $slope ** 2}]
+        list [expr {-$intercept / $slope}] [expr {1.0 / $slope}] $error
+    }
+
+    # fitted spread against the .noise estimate of the same run
+    proc flips {directory} {
+        set log [file join $directory run.log]
+        set figures [read_figures $log {strongarm_time}]
+        lassign [fit_flips [read_flips $log]] offset sigma error
+        set spectra [read_spectra [file join $directory strongarm.dat]]
+        set estimate [expr {sqrt([strongarm_variance $spectra {.xdut.xinp. .xdut.xinn.} \
+            [dict get $figures strongarm_time]])}]
+        dict create flip_offset $offset flip_sigma $sigma flip_sigma_error $error estimate_sigma $estimate
     }
 }
 
 proc main {arguments} {
+    if {[llength $arguments] == 2 && [lindex $arguments 0] eq "flips"} {
+        set result [noise::flips [lindex $arguments 1]]
+        foreach name {flip_offset flip_sigma flip_sigma_error estimate_sigma} {
+            puts [format "%s_mv = %.4f" $name [expr {[dict get $result $name] * 1e3}]]
+        }
+        puts [format "flip_ratio = %.3f" [expr {[dict get $result flip_sigma] / [dict get $result estimate_sigma]}]]
+        return
+    }
     if {[llength $arguments] != 1} {
-        puts stderr "usage: noise.tcl RUN_DIR"
+        puts stderr "usage: noise.tcl RUN_DIR | noise.tcl flips RUN_DIR"
         exit 2
     }
     set terms [noise::estimate [lindex $arguments 0]]

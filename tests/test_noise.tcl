@@ -214,6 +214,114 @@ test estimate-missing-figure "a log without Cin fails" -body {
     noise::estimate $directory
 } -returnCodes error -match glob -result "*no number for cin*"
 
+# ----------------------------------------------------------------------------
+# Flip probability fit
+# ----------------------------------------------------------------------------
+
+# Exact expected counts of ones at nine levels 0.25 mV apart, 1000 cycles
+# each, for a comparator with the given offset and spread.
+proc flip_groups {offset sigma {step 0.25e-3}} {
+    set groups [dict create]
+    for {set index -4} {$index <= 4} {incr index} {
+        set level [expr {$index * $step}]
+        set ones [expr {round(1000 * [noise::normal_cdf [expr {($level - $offset) / $sigma}]])}]
+        dict set groups $level [list 1000 $ones]
+    }
+    return $groups
+}
+
+proc flip_log {name lines {time 1e-10}} {
+    set directory [makeDirectory $name]
+    set handle [open [file join $directory run.log] w]
+    puts $handle "strongarm_time = $time"
+    foreach line $lines {
+        puts $handle $line
+    }
+    close $handle
+    write_spectra [file join $directory strongarm.dat] [strongarm_spectra_comparator]
+    return $directory
+}
+
+# the StrongARM spectra with the comparator at the top level
+proc strongarm_spectra_comparator {} {
+    set device {flat 2e-12}
+    set total [expr {sqrt(2) * 2e-12}]
+    spectra [list inoise_spectrum [list flat [expr {$total / 2e-3}]] onoise_spectrum [list flat $total] \
+                  onoise_m.xdut.xinp.m0 $device onoise_m.xdut.xinn.m0 $device] 1e2 1e10 100
+}
+
+test normal-cdf "Phi(1) and Phi(-2)" -body {
+    list [format %.6f [noise::normal_cdf 1]] [format %.6f [noise::normal_cdf -2]]
+} -result {0.841345 0.022750}
+
+test fit-known "offset 0.1 mV and sigma 0.4 mV come back" -body {
+    lassign [noise::fit_flips [flip_groups 0.1e-3 0.4e-3]] offset sigma error
+    list [format %.2f [expr {$offset * 1e3}]] [format %.2f [expr {$sigma * 1e3}]]
+} -result {0.10 0.40}
+
+test fit-double "twice the spread is twice sigma, offset below zero" -body {
+    lassign [noise::fit_flips [flip_groups -0.2e-3 0.8e-3]] offset sigma error
+    list [format %.2f [expr {$offset * 1e3}]] [format %.2f [expr {$sigma * 1e3}]]
+} -result {-0.20 0.80}
+
+# 9000 cycles over +-1 sigma leave sigma known to about 2%
+test fit-error "the standard error of sigma shrinks with the cycles" -body {
+    lassign [noise::fit_flips [flip_groups 0 0.4e-3 0.1e-3]] offset sigma error
+    set groups [dict create]
+    dict for {level group} [flip_groups 0 0.4e-3 0.1e-3] {
+        lassign $group cycles ones
+        dict set groups $level [list [expr {$cycles / 10}] [expr {round($ones / 10.0)}]]
+    }
+    lassign [noise::fit_flips $groups] - - fewer
+    list [expr {$error / $sigma > 0.01 && $error / $sigma < 0.03}] [format %.1f [expr {$fewer / $error}]]
+} -result {1 3.2}
+
+test fit-inverted "decisions that fall with the overdrive fail" -body {
+    set groups [dict create]
+    dict for {level group} [flip_groups 0 0.4e-3] {
+        lassign $group cycles ones
+        dict set groups $level [list $cycles [expr {$cycles - $ones}]]
+    }
+    noise::fit_flips $groups
+} -returnCodes error -match glob -result "*fall as the overdrive rises*"
+
+test fit-separated "a clean step gives no spread to fit" -body {
+    noise::fit_flips {-1e-3 {40 0} 0 {40 0} 1e-3 {40 40}}
+} -returnCodes error -match glob -result "*below the level step*"
+
+test fit-constant "every decision the same fails" -body {
+    noise::fit_flips {-1e-3 {40 40} 0 {40 40} 1e-3 {40 40}}
+} -returnCodes error -match glob -result "*every decision is the same*"
+
+test flips-run "a run log's flips against its estimate" -body {
+    set lines {}
+    dict for {level group} [flip_groups 0 0.1e-3 0.05e-3] {
+        lassign $group cycles ones
+        for {set cycle 0} {$cycle < $cycles} {incr cycle} {
+            lappend lines "flip $level [expr {$cycle < $ones}]"
+        }
+    }
+    set result [noise::flips [flip_log flips $lines]]
+    list [format %.3f [expr {[dict get $result flip_sigma] * 1e3}]] \
+         [format %.3f [expr {[dict get $result estimate_sigma] * 1e3}]]
+} -result {0.100 0.100}
+
+test flips-garbled "a flip line without a decision fails" -body {
+    noise::flips [flip_log flips_garbled {"flip 1e-4 0" "flip 2e-4 1" "flip 3e-4"}]
+} -returnCodes error -match glob -result "*is not a flip*"
+
+test flips-missing "a log without flips fails" -body {
+    noise::flips [flip_log flips_missing {}]
+} -returnCodes error -match glob -result "*fewer than three overdrives*"
+
+test flips-no-time "a log without the integration time fails" -body {
+    set directory [flip_log flips_no_time {"flip 1e-4 0"}]
+    set handle [open [file join $directory run.log] w]
+    puts $handle "flip 1e-4 0"
+    close $handle
+    noise::flips $directory
+} -returnCodes error -match glob -result "*no number for strongarm_time*"
+
 set failed $::tcltest::numTests(Failed)
 cleanupTests
 exit [expr {$failed > 0}]

@@ -77,7 +77,7 @@ test: unit logic
 # ----------------------------------------------------------------------------
 
 # The bench runs from a copy of the configuration under build, so that
-# signoff run never picks it up; each corner takes about 25 minutes.
+# signoff run never picks it up; each corner takes about 25 minutes of CPU.
 STRONGARM_CORNERS ?= tt ss_hot
 STRONGARM_DIR     := build/strongarm
 

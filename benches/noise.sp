@@ -167,6 +167,7 @@ alter @vhold_hp[acmag] = 1
 noise v(sa_out) vhold_hp dec 20 100 10g 1
 setplot previous
 wrdata strongarm.dat all
+alter @vhold_hp[acmag] = 0
 foreach holder rhold_p rhold_hp rhold_hn rhold_dm rhold_dp rhold_om rhold_op
   alter $holder = 1e12
 end

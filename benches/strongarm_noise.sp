@@ -11,7 +11,7 @@ strongarm flip probability under seeded pair noise
 .param sigma_inj = 0
 .param level_step = 0
 .param offset = 0
-.param sample = 10p
+.param sample = 9.87654p
 
 * ----------------------------------------------------------------------------
 * Stimulus
@@ -48,7 +48,11 @@ Vdd      vdd 0 {vdd}
 Xdut     vdd 0 clk inp inn dec comparator
 Cw_dec   dec 0 3f $ wire estimate
 
-* Seeded white drain noise across each pair device, held for one sample
+* Seeded white drain noise across each pair device, held for one sample.
+* The sample is no simple fraction of 100 ps, so that no sample edge falls
+* on a CLK or pattern breakpoint; coinciding breakpoints stopped a run with
+* too small a timestep. A delay would not do, because trrandom then stays
+* at zero.
 Inoise_p xdut.dm xdut.t dc 0 ac 0 trrandom(2 {sample} 0 {sigma_inj} 0)
 Inoise_n xdut.dp xdut.t dc 0 ac 0 trrandom(2 {sample} 0 {sigma_inj} 0)
 
@@ -156,7 +160,7 @@ alter @inoise_p[acmag] = 0
 
 * Each injector carries half the output power; a held sample of T has the
 * density 2 T sigma^2. The levels step by 0.75 of the white estimate.
-set sample_value = 10p
+set sample_value = 9.87654p
 let sigma_injected = sqrt($output_value^2/(2*$injector_value^2)/(2*$sample_value))
 let sigma_white = $input_value/sqrt(2*$time_value)
 let step_level = 0.75*sigma_white
@@ -187,6 +191,10 @@ repeat 12
   destroy all
 end
 let offset_found = ($lo + $hi)/2
+if abs(offset_found) > 4.9m
+  echo "error: the offset is outside the search range"
+  let failed = missing_vector
+end
 set offset_value = "$&offset_found"
 print offset_found
 
@@ -203,6 +211,7 @@ reset
 save v(dec) v(vdd) v(inp_source)
 tran 5p 7.205u
 meas tran vsupply find v(vdd) at=4n
+
 * one line per cycle: overdrive at the hold and DEC after the decision
 let cycles = 720
 let index = 0

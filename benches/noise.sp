@@ -32,6 +32,17 @@ Itest    0 in dc 0 ac 0
 * Bench-only dc path across Cf for the integrate state, pole at 0.32 MHz
 Rdc      in xdut.out 10meg
 
+* The pump does not run at dc, so VB is held at VDD + 0.4 V, the lowest
+* level it reaches while clocked at the locked corners. The comparator's
+* track gates come from level shifts that hold no level at dc, so they are
+* set as they stand in each state: both closed while integrating, the OUT
+* side open in reset. Each resistor is 1 ohm when used and open otherwise.
+Vvb      vb_force 0 {vdd + 0.4}
+Rvb      vb_force xdut.vb 1
+Rgn      vb_force xdut.xcmp.gn 1
+Rgp_on   vb_force xdut.xcmp.gp 1
+Rgp_off  xdut.xcmp.gp 0 1e15
+
 * VREF driven through 1 F for the noise gain, then cut away
 Cinject  xdut.vref vref_inject 1
 Vinject  vref_inject 0 dc 0 ac 0
@@ -117,6 +128,8 @@ wrdata sampled.dat all
 * 0.98 VDD, after the kick of the tail's turn-on) until the latch's nfets
 * conduct and OM and OP leave VDD (their mean at 0.9 VDD).
 alter rdc = 1k
+alter rgn = 1e15
+alter rgp_on = 1e15
 save v(xdut.xcmp.p) v(xdut.xcmp.hp) v(xdut.xcmp.hn) v(xdut.xcmp.dm) v(xdut.xcmp.dp) v(xdut.xcmp.om) v(xdut.xcmp.op)
 tran 1p 3.6n 2.9n 1p
 let start_level = 0.98*$vdd_value
@@ -178,6 +191,8 @@ end
 
 * minimum switch closed
 alter @vclk[dc] = $vdd_value
+alter rgn = 1
+alter rgp_off = 1
 noise v(in,xdut.vref) itest dec 20 100 10g 1
 setplot previous
 wrdata reset.dat all

@@ -45,10 +45,13 @@ Iac      0 in_load 0 ac 0
 Rdc      in_load out_load 10meg
 
 * The pump does not run at dc, so VB is held at VDD + 0.4 V, the lowest
-* level it reaches while clocked at the locked corners. With CLK high the
-* minimum switch's gate follows VB.
+* level it reaches while clocked at the locked corners. In reset the minimum
+* switch's gate is held at VB through Rphi, because the driver's level
+* shifts hold no level at dc and their undefined state stops the operating
+* point from converging.
 Vvb      vb_force 0 {vdd + 0.4}
 Rvb      vb_force xdut.vb 1
+Rphi     vb_force xdut.xfe.phi 1e15
 
 * The comparator's track gates come from level shifts that hold no level at
 * dc, so they are set here as they stand in each state: both closed while
@@ -58,9 +61,18 @@ Rgn      vb_force xdut.xcmp.gn 1
 Rgp_on   vb_force xdut.xcmp.gp 1
 Rgp_off  xdut.xcmp.gp 0 1e15
 
-* Reset with both switches closed: the wide switch gate is held at VB
-* through Rphw.
+* Reset with both switches closed. The wide switch gate is held at VB
+* through Rphw, and WIDE is held high so that the gate driver's pull-down is
+* off rather than fighting Rphw with some 150 uA.
 Rphw     vb_force xdut.xfe.phw 1e15
+Rwide    vdd      xdut.xfe.xdrv.wide 1e15
+
+* From a zero start, gmin and source stepping can fail with the folding
+* node of the amplifier collapsed, and the fallback transient operating
+* point cannot settle the 1 F and 1 MH probe elements. It then returns IN
+* far from VREF with current still flowing into the probes. Starting IN and
+* OUT at VREF avoids that, and every state checks its operating point.
+.nodeset v(in)=0.8 v(xdut.out)=0.8
 
 .control
 set num_threads=1
@@ -76,7 +88,7 @@ let in_offset = v(in) - v(xdut.vref)
 let in_offset_mv = in_offset*1e3
 print in_offset_mv
 if abs(in_offset) > 0.005
-  echo "error: IN is more than 5 mV from VREF at the operating point"
+  echo "error: IN is more than 5 mV from VREF at the operating point in the integrate state"
   let failed = missing_vector
   quit 1
 end
@@ -139,6 +151,16 @@ set pm_int = "$&pm_integrate"
 alter @vclk[dc] = $vdd_value
 alter rgp_on = 1e15
 alter rgp_off = 1
+alter rphi = 1
+op
+let in_offset_min = v(in) - v(xdut.vref)
+let in_offset_min_mv = in_offset_min*1e3
+print in_offset_min_mv
+if abs(in_offset_min) > 0.005
+  echo "error: IN is more than 5 mV from VREF at the operating point in reset with the minimum switch"
+  let failed = missing_vector
+  quit 1
+end
 alter @vin_probe[acmag] = 1
 alter @vout_probe[acmag] = 0
 ac dec 40 1e6 1e10
@@ -162,6 +184,16 @@ set pm_min = "$&pm_reset_min"
 
 * reset state, both switches closed
 alter rphw = 1
+alter rwide = 1
+op
+let in_offset_both = v(in) - v(xdut.vref)
+let in_offset_both_mv = in_offset_both*1e3
+print in_offset_both_mv
+if abs(in_offset_both) > 0.005
+  echo "error: IN is more than 5 mV from VREF at the operating point in reset with both switches"
+  let failed = missing_vector
+  quit 1
+end
 alter @vin_probe[acmag] = 1
 alter @vout_probe[acmag] = 0
 ac dec 40 1e6 1e10

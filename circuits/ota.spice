@@ -13,7 +13,7 @@ XNIFE  IFE  IFE  VSS  VSS  sky130_fd_pr__nfet_01v8     w=5    l=0.5  nf=1  ad=1.
 XNBP   BP   IFE  VSS  VSS  sky130_fd_pr__nfet_01v8     w=5    l=0.5  nf=1  ad=1.45  as=1.45  pd=10.6 ps=10.6  $ 10 uA into the pmos reference
 
 * pmos reference, degenerated like the folding sources
-XPBP   BP   BP   SBP  VDD  sky130_fd_pr__pfet_01v8     w=3.6  l=0.5  nf=1  ad=1.04  as=1.04  pd=7.78 ps=7.78  $ 1/10 of the folding source
+XPBP   BP   BP   SBP  VDD  sky130_fd_pr__pfet_01v8     w=1.8  l=0.5  nf=1  ad=0.52  as=0.52  pd=4.18 ps=4.18  $ 1/10 of the folding source
 XRBP   VDD  SBP  VDD       sky130_fd_pr__res_high_po   w=0.35 l=14                                            $ 13.9k, 10x the source resistor
 
 * pmos cascode bias
@@ -45,8 +45,8 @@ XNKA   FA   BNC  DA   VSS  sky130_fd_pr__nfet_01v8_lvt w=5    l=0.2  nf=2  ad=0.
 * ----------------------------------------------------------------------------
 
 * folding sources, 90 uA; 1.43k of degeneration drops 0.13 V
-XPA    FA   BP   SPA  VDD  sky130_fd_pr__pfet_01v8     w=36   l=0.5  nf=6  ad=5.22  as=6.96  pd=37.7 ps=50.3  $ high VA of the standard pfet
-XPB    FB   BP   SPB  VDD  sky130_fd_pr__pfet_01v8     w=36   l=0.5  nf=6  ad=5.22  as=6.96  pd=37.7 ps=50.3  $ matches XPA
+XPA    FA   BP   SPA  VDD  sky130_fd_pr__pfet_01v8     w=18   l=0.5  nf=3  ad=2.61  as=3.48  pd=18.9 ps=25.2  $ narrow, its drain is most of the folding pole
+XPB    FB   BP   SPB  VDD  sky130_fd_pr__pfet_01v8     w=18   l=0.5  nf=3  ad=2.61  as=3.48  pd=18.9 ps=25.2  $ matches XPA
 XRPA   VDD  SPA  VDD       sky130_fd_pr__res_high_po   w=1.41 l=5                                             $ 1.43k
 XRPB   VDD  SPB  VDD       sky130_fd_pr__res_high_po   w=1.41 l=5                                             $ matches XRPA
 

@@ -46,9 +46,11 @@ Rdc      in_load out_load 10meg
 
 * The pump does not run at dc, so VB is held at VDD + 0.4 V, the lowest
 * level it reaches while clocked at the locked corners. In reset the minimum
-* switch's gate is held at VB through Rphi, because the driver's level
-* shifts hold no level at dc and their undefined state stops the operating
-* point from converging.
+* switch's gate is held at VB through Rphi, because the driver's level shift
+* holds no level at dc. Without it the operating point can fail gmin and
+* source stepping, and the fallback transient operating point cannot settle
+* the 1 F and 1 MH probe elements, so it leaves IN far from VREF. Every
+* state therefore checks IN against VREF before its ac runs.
 Vvb      vb_force 0 {vdd + 0.4}
 Rvb      vb_force xdut.vb 1
 Rphi     vb_force xdut.xfe.phi 1e15
@@ -66,13 +68,6 @@ Rgp_off  xdut.xcmp.gp 0 1e15
 * off rather than fighting Rphw with some 150 uA.
 Rphw     vb_force xdut.xfe.phw 1e15
 Rwide    vdd      xdut.xfe.xdrv.wide 1e15
-
-* From a zero start, gmin and source stepping can fail with the folding
-* node of the amplifier collapsed, and the fallback transient operating
-* point cannot settle the 1 F and 1 MH probe elements. It then returns IN
-* far from VREF with current still flowing into the probes. Starting IN and
-* OUT at VREF avoids that, and every state checks its operating point.
-.nodeset v(in)=0.8 v(xdut.out)=0.8
 
 .control
 set num_threads=1

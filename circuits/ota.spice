@@ -45,8 +45,8 @@ XNKA   FA   BNC  DA   VSS  sky130_fd_pr__nfet_01v8_lvt w=5    l=0.2  nf=2  ad=0.
 * ----------------------------------------------------------------------------
 
 * folding sources, 90 uA; 1.43k of degeneration drops 0.13 V
-XPA    FA   BP   SPA  VDD  sky130_fd_pr__pfet_01v8     w=18   l=0.5  nf=3  ad=2.61  as=3.48  pd=18.9 ps=25.2  $ narrow, its drain is most of the folding pole
-XPB    FB   BP   SPB  VDD  sky130_fd_pr__pfet_01v8     w=18   l=0.5  nf=3  ad=2.61  as=3.48  pd=18.9 ps=25.2  $ matches XPA
+XPA    FA   BP   SPA  VDD  sky130_fd_pr__pfet_01v8     w=18   l=0.5  nf=4  ad=2.61  as=3.92  pd=19.2 ps=28.7  $ small drain on the folding node, for phase margin
+XPB    FB   BP   SPB  VDD  sky130_fd_pr__pfet_01v8     w=18   l=0.5  nf=4  ad=2.61  as=3.92  pd=19.2 ps=28.7  $ matches XPA
 XRPA   VDD  SPA  VDD       sky130_fd_pr__res_high_po   w=1.41 l=5                                             $ 1.43k
 XRPB   VDD  SPB  VDD       sky130_fd_pr__res_high_po   w=1.41 l=5                                             $ matches XRPA
 

@@ -13,7 +13,7 @@ XNIFE  IFE  IFE  VSS  VSS  sky130_fd_pr__nfet_01v8     w=5    l=0.5  nf=1  ad=1.
 XNBP   BP   IFE  VSS  VSS  sky130_fd_pr__nfet_01v8     w=5    l=0.5  nf=1  ad=1.45  as=1.45  pd=10.6 ps=10.6  $ 10 uA into the pmos reference
 
 * pmos reference, degenerated like the folding sources
-XPBP   BP   BP   SBP  VDD  sky130_fd_pr__pfet_01v8     w=1.8  l=0.5  nf=1  ad=0.52  as=0.52  pd=4.18 ps=4.18  $ 1/10 of the folding source
+XPBP   BP   BP   SBP  VDD  sky130_fd_pr__pfet_01v8     w=1.6  l=0.5  nf=1  ad=0.46  as=0.46  pd=3.98 ps=3.98  $ under 1/10 of XPA, whose drain sits lower
 XRBP   VDD  SBP  VDD       sky130_fd_pr__res_high_po   w=0.35 l=14                                            $ 13.9k, 10x the source resistor
 
 * pmos cascode bias

@@ -179,10 +179,25 @@ window, referred to IN, is taken as four terms that add in power:
    * - comparator
      - Cf² times the noise that the comparator's own devices leave on its
        hold capacitors while they track
+   * - StrongARM
+     - Cf² times the input pair's noise referred to its input, from .noise
+       with the StrongARM held at its evaluation bias, weighted by its
+       integration time T\ :sub:`i` as an integrator, sinc²(f T\ :sub:`i`)
 
 Cin and Cf are measured at the corner from ac runs in the integrate state.
 Noise is referred to VREF because the comparator decides against VREF, so
-slow VREF noise common to the reset and the sample cancels. The StrongARM's
-own noise during its evaluation has no DC state that .noise can analyse, and
-it is not in the estimate. The photodiode's shot noise is left to the
-bit-error model.
+slow VREF noise common to the reset and the sample cancels. The StrongARM
+has no DC state during its evaluation, so the bench runs one decision at
+balance, holds every node of the StrongARM at the voltage it passes through
+halfway, and analyses that state with .noise. T\ :sub:`i` is the time from
+the pair's drains leaving VDD (their mean through 0.98 VDD) to the latch
+taking over (the mean of its outputs through 0.9 VDD). The
+photodiode's shot noise is left to the bit-error model.
+
+The StrongARM term was checked once by a seeded transient
+(``make strongarm-noise``): trrandom sources sized from the same .noise drive
+the pair while a small input ramp is swept, and the input-referred sigma is
+fitted to the flip probability. The run gave 0.551 ± 0.037 mV at tt against
+0.510 mV from the estimate (ratio 1.08), and 0.621 ± 0.043 mV at ss_hot
+against 0.544 mV (ratio 1.14), on the schematic, before the comparator's
+power was cut.

@@ -165,6 +165,81 @@ not built yet, the entry says so, and signoff/pending lists the part.
      - The analog configuration will hold all four rows, with the 20
        mismatch samples, and their benches will run on the extracted netlist.
      - Not built yet: the layout is a later step; listed in signoff/pending.
+   * - 12
+     - At ss_cold the minimum switch turns off at 1.44 V with its source at
+       VREF = 0.7 V, so a 1.62 V gate leaves 0.18 V of drive; the periodic
+       reset left 0.96 fC and a 16 fC bit −0.93 fC in the next window.
+     - high
+     - The switch gates swing to a rail VB pumped from CLK in the front end
+       (VDD + 0.4 to 0.6 V), and VREF is 0.8 V. Every pfet with its source
+       on VB has a gate that swings between VB and VB − VDD.
+     - ``frontend`` bench at every corner (gate drive of both switches, VB
+       level and ripple, residue after a 16 fC and a 160 fC bit);
+       ``threshold`` and ``prbs7`` benches at every corner.
+   * - 13
+     - The pedestal bench released a reset that had settled at the operating
+       point, and read 0.05 fC at ss_cold where periodic operation left
+       0.96 fC.
+     - high
+     - The pedestal is read in periodic operation, at the release of a dark
+       window that follows a 2 µA '1'. The receiver's pedestal rows take it
+       from the front end's own bench.
+     - ``frontend`` bench (``pedestal_fc``) at every corner and over 20
+       mismatch samples; the drawn front end's ``pedestal_drawn`` row.
+   * - 14
+     - The noise estimate left out the StrongARM's evaluation noise.
+     - high
+     - The StrongARM term is estimated from .noise of the input pair at its
+       evaluation bias, weighted by its integration time (datasheet section
+       5), and checked once by a seeded transient.
+     - ``noise`` bench at every corner; ``make strongarm-noise`` at tt and
+       ss_hot (figures in the datasheet).
+   * - 15
+     - The ramp started at the CLK falling edge, so the window was 6.6 ns.
+     - medium
+     - The drop and ramp run late in the reset phase, and the minimum switch
+       is off within 0.5 ns of the falling edge.
+     - ``frontend`` bench (``window_ns`` and the event times) at every
+       corner.
+   * - 16
+     - The OUT-side hold capacitor reconnected to OUT in the reset, putting
+       18 fC into a reset with 0.3 ns left.
+     - high
+     - The OUT-side track switch closes about 1.3 ns after the CLK falling
+       edge, after the minimum switch is off, so the amplifier absorbs it
+       without moving the charge on IN.
+     - ``prbs7`` bench, which prints OUT at a 0.25 µA '1' after a 2 µA
+       '1' and after a '0' (``weak_after_strong_mv``,
+       ``weak_after_zero_mv``), at every corner.
+   * - 17
+     - With the ramp inside the phase, the wide switch's release had too
+       little time to drain through the minimum switch.
+     - high
+     - A dummy on IN, gated in antiphase to the wide switch, takes back its
+       release. The reset schedule at ss_cold and ff_cold is in the
+       datasheet.
+     - ``frontend`` bench (event times, ``pedestal_fc``) at every corner.
+   * - 18
+     - A knee 0.15 V above turn-off left 59% of the drop's charge on IN.
+     - high
+     - The knee comes from a replica of the minimum switch and sits at least
+       0.35 V above turn-off, and the ramp from it takes about 1 ns.
+     - ``frontend`` bench (knee above turn-off, ramp slope).
+   * - 19
+     - The noise budget did not close with the StrongARM term.
+     - high
+     - More degeneration in the OTA's mirror and longer cascodes. Γ ≤ 3 is
+       out of reach because each lvt input device alone shows about 1.46 in
+       this kit's model.
+     - ``noise`` bench at every corner.
+   * - 20
+     - A pfet with its source on VB driven by 0-to-VDD logic sees 2.0 to
+       2.6 V across its oxide.
+     - high
+     - Gates of such pfets swing between VB and VB − VDD through bootstrapped
+       level shifts, which hold a defined level with CLK low at dc.
+     - ``frontend`` bench (largest gate-oxide and drain-source voltage of any
+       device over the run) at every corner and at 1.98 V supply.
 
 3 Not changed
 =============

@@ -212,6 +212,87 @@ each entry, on the schematic.
      - None needed at tt (limit 120 MHz); the row now runs with the real
        comparator.
 
+1.6 Boosted reset and the corners
+---------------------------------
+
+The failures below were met while the reset gates were moved to the pumped
+rail VB and the rows were brought to every locked corner. The figures come
+from the benches named, on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - With VREF at 0.8 V the old pedestal bench read −1.31 fC at tt and
+       6.26 fC at ss_cold in periodic operation.
+     - The reset did not settle in the phase once it started from a full
+       window.
+     - The switch gates swing to VB, and the pedestal is read in periodic
+       operation by the front end's own bench.
+   * - The ac bench read 1086 MHz of bandwidth at ss_cold.
+     - The level shifts on VB hold no level at dc, so the comparator's
+       OUT-side track switch stood in a different state at each corner, and
+       VB itself does not exist without a clock.
+     - The ac and noise benches hold VB at VDD + 0.4 V and set the track
+       gates as they stand in each state.
+   * - The ac bench gave no value at tt in its third state (both switches
+       closed).
+     - In reset, PHI comes from a level shift with no level at dc, so the
+       operating point failed gmin and source stepping, and the transient
+       operating point that ngspice fell back to left IN 430 mV from VREF.
+     - The bench holds PHI at VB through 1 Ω in the reset states, and fails
+       unless IN is within 5 mV of VREF after each state's operating point.
+   * - Holding PHW at VB in that state drew about 150 µA.
+     - It fought the driver's own pull-down.
+     - The bench holds the wide switch's enable instead.
+   * - Phase margin 52.9° at ss_cold and 54.1° at ss_hot with the minimum
+       switch alone.
+     - The wide folding sources' drains loaded the folding node.
+     - Folding sources halved to 18 µm in four fingers: 58.1° at ss_cold.
+   * - Then the overload bench's dark bit was wrong at tt.
+     - The narrower sources sat lower in their mirror and carried about
+       77 µA instead of 84 µA.
+     - The pmos reference is narrowed to 1.6 µm to match.
+   * - Threshold error 0.31 fC at tt and a wrong decision at code 8 once the
+       new front end and comparator were merged.
+     - Numerical: the whole-receiver benches ran a 0.5 ns maximum step with
+       ngspice's default truncation tolerance, and a core bench at the same
+       step put the dark sample 2.6 mV high.
+     - trtol = 1 in the threshold bench (twice the CPU); reltol = 1e-4
+       gave the same figure at 2.4 times the CPU.
+   * - Threshold error 0.286 fC at ff_cold.
+     - The bench read OUT − VREF, while the comparator decides on its held
+       inputs, which the two track switches' unequal charge offsets by 4 mV
+       (OUT is driven by the amplifier, VREF by 2 pF). The calibration takes
+       up that offset, so the decisions one step either side were right.
+     - The threshold bench reads the held inputs 50 ps after the StrongARM's
+       tail switches on: 0.036 fC at code 8 and 0.067 fC at code 15 at
+       ff_cold.
+   * - The first window after a 21-code jump read 6 mV low.
+     - With IN at 0.8 V, DUMP sat 80 mV away, so the steered nodes swung and
+       the DAC took 6.3 ns to settle.
+     - A longer DUMP diode (L 2 to 4 µm): settling 3.05 ns at tt and
+       0.001 fC of late charge.
+   * - The DAC showed the old operating code for one cycle at the end of a
+       search.
+     - The final trial left the DAC one cycle before the operating register
+       took the result.
+     - The DAC keeps the final trial until the operating register holds it;
+       the logic bench checks the code after each search (24 failures on
+       the old logic, none now).
+   * - The comparator evaluated before its track switches opened, with
+       −4.8 mV of offset.
+     - The VB gate drive opened the switches later than the evaluation
+       pulse started.
+     - The evaluation waits on a delayed CLK.
+   * - A floating StrongARM tail node moved the held input HN.
+     - The tail node T kept charge from the previous decision.
+     - T is pulled to VDD in the reset, with a larger boost (10.6 fF) to make
+       up for the slower reset.
+
 2 Bench CPU time
 ================
 

@@ -293,6 +293,99 @@ from the benches named, on the schematic.
      - T is pulled to VDD in the reset, with a larger boost (10.6 fF) to make
        up for the slower reset.
 
+1.7 Rows still missed
+---------------------
+
+Three rows stay missed on the schematic after the attempts below, and stand
+in signoff/pending with their best figures. Each attempt was run on the
+front end's own bench (``frontend``, which gives both pedestal rows) or the
+prbs7 bench, on the schematic.
+
+The pedestal, limit 0.15 fC at every corner:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Attempt
+     - Figure
+     - Outcome
+   * - Release dummy XSD swept in width against the wide switch, with the
+       first VB driver.
+     - 0.58 of XSW gave −0.146 fC at ss_cold and 0.151 fC at ss_hot; 0.061
+       at tt.
+     - Kept. With the amplifier's later folding sources the same driver
+       reads 0.121 at tt, 0.021 at ss_cold, 0.242 at ss_hot and 0.136 at
+       ff_cold.
+   * - Driver split into starved delay stages, replica levels and a PHI
+       drive, with the current sources on a filtered copy of NB.
+     - 0.295 fC at tt, 0.752 at ss_hot.
+     - Not kept. The driver's current sources had kicked IFE by 11 mV in
+       every reset, which had taken about 0.4 fC off the pedestal at every
+       corner. Without the kick the minimum switch's own charge shows in
+       full, because IN drains with a time constant of 0.4 to 0.8 ns.
+   * - On that driver: the dummy at 0.42 and 2.3 µm, the drop stage at 20
+       and 60 µA, the ramp's steepening device at L 0.25 to 1.5 µm, a wider
+       knee replica, and the wide switch opened 0.6 ns after the CLK rise.
+     - tt and ss_hot in fC: 0.26 and 0.94; 0.62 at ss_hot; 0.24 and 0.56;
+       0.50 and 0.96; 0.31 to 0.27 at tt; 0.27 at tt; 0.31 and 0.52.
+     - Not kept. At ss the drop starts about 1.85 ns after the CLK rise, so
+       the knee stands only about 0.06 V above turn-off. A dummy on IN
+       driven by a ramp complementary to PHI is the next candidate.
+
+The pedestal's mismatch sigma, limit 0.04 fC over 20 samples at tt:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Attempt
+     - Figure
+     - Outcome
+   * - The driver as merged.
+     - 0.204 fC.
+     - The driver's switched current sources hang on NB, the IFE line that
+       biases the amplifier. Their kick moves the amplifier's bias, and with
+       it its mismatch-dependent offset, while the switch turns off.
+   * - The split driver above, after its oxide fixes.
+     - 0.113 fC.
+     - Not kept (pedestal above).
+   * - The split driver with its current sources on NB through
+       50 kΩ and 0.5 pF, which takes the kick from 11 mV to 0.4 mV.
+     - 0.058 fC.
+     - Not kept, because the pedestal rose to 0.75 fC at ss_hot. What
+       remains correlates with the turn-off time and the knee and stop
+       levels.
+   * - On that driver: leakers on the ramp and drop cascode nodes, and one
+       wide replica in place of the 100 minimum copies of the stop level.
+     - 0.086 fC; 0.050 fC in 5 samples.
+     - Not kept.
+
+Power, limit 0.7 mW at tt (prbs7 bench):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Attempt
+     - Figure
+     - Outcome
+   * - Amplifier folding sources halved to 18 µm, for the phase margin.
+     - 0.706 to 0.700 mW.
+     - Kept; still 0.02 µW over.
+   * - StrongARM tail at 3 µm and its pulse inverter at half size.
+     - Comparator 77.0 to 72.7 µW.
+     - Not kept: the delay at 1 mV rose from 0.414 to 0.451 ns at tt and
+       from 0.631 to 0.677 ns at ss_cold.
+   * - The amplifier's pmos reference at 5 µA.
+     - About 9 µW less.
+     - Not kept: phase margin 48.7° at ss_cold.
+   * - The split driver above, with fewer devices.
+     - 150 µW of clocked power at tt against 121 to 128 µW.
+     - Not kept. Every switched node of the comparator and the driver draws
+       current only on its edges (under 0.1 µA in the quiet part of the
+       window), so the cut must come from switched capacitance.
+
 2 Bench CPU time
 ================
 

@@ -37,7 +37,7 @@ The pins of the ``receiver`` subcircuit are listed below.
      - 1.62 to 1.98 V, 0 to 70 °C
    * - IN
      - in
-     - photodiode cathode, held at VREF (0.7 V); photocurrent leaves IN
+     - photodiode cathode, held at VREF (0.8 V); photocurrent leaves IN
    * - CLK
      - in
      - 100 MHz bit clock; the 2 ns high phase is the reset
@@ -72,7 +72,9 @@ The pins of the ``receiver`` subcircuit are listed below.
 --------------
 
 Each bit takes one clock period. The events are listed below, counted from
-the CLK rising edge, as simulated at tt.
+the CLK rising edge, as simulated at tt on the schematic by the front end's
+bench (``signoff sim signoff/gandump.toml frontend --corner tt``) and the
+comparator's bench.
 
 .. list-table::
    :header-rows: 1
@@ -81,21 +83,40 @@ the CLK rising edge, as simulated at tt.
    * - Time, ns
      - Event
    * - 0
-     - the comparator's track-and-hold opens and the StrongARM evaluates OUT
-       against VREF
-   * - 0.3 to 0.4
-     - decision latched on DEC; both reset switches close
+     - the comparator's track switches open and the StrongARM evaluates its
+       held inputs
+   * - 0.34
+     - both reset switches close, their gates pulled towards VB
+   * - 0.41
+     - decision latched on DEC
    * - 0.5
      - new DAC code, during a calibration only
-   * - 1.1
-     - the wide reset switch opens; the minimum switch drains its release
+   * - 0.60
+     - the minimum switch's gate PHI reaches VB
+   * - 1.02
+     - the wide switch opens, and the dummy on IN takes back its charge
+   * - 1.13
+     - the comparator's VREF-side track switch closes
+   * - 1.47
+     - PHI drops fast towards the knee
+   * - 1.65
+     - PHI at the knee, 0.35 V above the switch's turn-off, then ramps at
+       0.46 V/ns
    * - 2.0
-     - CLK falls; DEC is captured into DOUT and the search; the minimum
-       switch's gate drops and then ramps
-   * - 3.4
-     - the minimum switch opens and integration starts
+     - CLK falls; DEC is captured into DOUT and the search
+   * - 2.18
+     - the minimum switch is off and integration starts (a window of
+       7.82 ns)
+   * - 3.3
+     - the comparator's OUT-side track switch closes, after the minimum
+       switch is off, so its held charge does not reach IN
    * - 10.0
      - next sample
+
+The gates of the reset switches swing to VB, a rail pumped from CLK inside
+the front end, which stands 0.41 to 0.46 V above VDD at the locked corners
+with 25 to 47 mV of ripple. The minimum switch then has at least 0.46 V of
+gate drive left above its turn-off at every locked corner.
 
 3.2 Threshold
 -------------
@@ -117,6 +138,64 @@ threshold is a quarter step (3.75 nA) lower, so the search rounds to the
 nearest half step. The result is applied with THR added (saturating at 63),
 and DONE rises with it, 32 cycles after the CAL edge.
 
+3.4 Reset schedule at the slow and fast corners
+-----------------------------------------------
+
+The reset phase must close within the 2 ns high phase at every corner. The
+table gives the front end bench's event times at ss_cold (1.62 V, 0 °C, slow
+devices, high resistors and capacitors) and ff_cold (1.98 V, 0 °C, fast
+devices, low resistors and capacitors), counted from the CLK rising edge, on
+the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 24 24
+
+   * - Event or figure
+     - ss_cold
+     - ff_cold
+   * - both switches close, ns
+     - 0.51
+     - 0.24
+   * - PHI at VB, ns
+     - 0.80
+     - 0.51
+   * - wide switch opens, ns
+     - 1.25
+     - 0.90
+   * - drop starts, ns
+     - 1.80
+     - 1.34
+   * - knee, ns
+     - 1.89
+     - 1.59
+   * - knee above turn-off, V
+     - 0.34
+     - 0.34
+   * - ramp, V/ns
+     - 0.39
+     - 0.40
+   * - minimum switch off, ns
+     - 2.47
+     - 2.07
+   * - window, ns
+     - 7.53
+     - 7.93
+   * - gate drive above turn-off, wide and minimum switch, V
+     - 0.60 and 0.55
+     - 1.08 and 1.06
+   * - VB above VDD, V, and ripple, mV
+     - 0.46 and 27
+     - 0.42 and 47
+   * - periodic pedestal, fC
+     - −0.021
+     - 0.136
+
+At ss_cold the wide switch's release has 0.55 ns to drain through the
+minimum switch before the drop starts, and the minimum switch opens 0.47 ns
+after CLK falls, inside the 0.5 ns allowed. At ff_cold the same phase ends
+0.07 ns after CLK falls.
+
 4 Blocks
 ========
 
@@ -132,17 +211,21 @@ The receiver is made of the blocks below, each one subcircuit in one file.
    * - bias
      - circuits/bias.spice
      - beta multiplier with start-up and enable; current-mode bandgap core
-       giving VREF (0.7 V), IFE (10 µA) and IDAC (960 nA from
+       giving VREF (0.8 V), IFE (10 µA) and IDAC (960 nA from
        res_generic_nd)
    * - frontend
-     - circuits/frontend.spice, ota.spice, reset_driver.spice
+     - circuits/frontend.spice, ota.spice, reset_driver.spice,
+       vb_pump.spice, vb_gate.spice, vb_shift.spice
      - folded-cascode OTA with an lvt nfet pair, 50 fF MIM Cf, wide and
-       minimum lvt reset switches, reset driver with its replica stop level
-       and pulse timing
+       minimum lvt reset switches and a release dummy on IN, reset driver
+       with replica knee and stop levels, VB charge pump with its clamp,
+       reservoir and cascode bias, bootstrapped level shifts for the gates
+       on VB
    * - comparator
      - circuits/comparator.spice
-     - lvt track-and-hold on 50 fF MIM capacitors with a boost, StrongARM
-       with an lvt pair, latch that holds DEC through the reset
+     - lvt track-and-hold on 50 fF MIM capacitors with a boost and track
+       switches driven from VB, StrongARM with an lvt pair, latch that holds
+       DEC through the reset
    * - dac
      - circuits/dac.spice, dac_bit.spice
      - six binary-weighted steering sinks of 2 × 20 µm units, half-step and

@@ -241,7 +241,58 @@ not built yet, the entry says so, and signoff/pending lists the part.
      - ``frontend`` bench (largest gate-oxide and drain-source voltage of any
        device over the run) at every corner and at 1.98 V supply.
 
-3 Not changed
+3 Crossed corners
+=================
+
+The locked corners move process, supply, temperature and passives together.
+Each block's bench was also run once, outside CI, at four crossings within
+the specification's ranges (benches/crossed.toml, ``make crossed``), on the
+schematic. The table gives what failed and where each case stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 40 24
+
+   * - Corner
+     - Block
+     - Result
+     - Disposition
+   * - ss, 1.98 V, 0 °C, passives high
+     - frontend
+     - window 7.44 ns (plan 7.5 ns); gate oxide 3.05 V on the first edge
+       and 2.06 V settled, drain-source 2.12 V
+     - listed as ``crossed_frontend`` and ``frontend_oxide``
+   * - ff, 1.62 V, 70 °C, passives low
+     - frontend
+     - pedestal 0.47 fC, knee 0.31 V above turn-off, a 16 fC bit leaves
+       0.44 fC
+     - listed as ``crossed_frontend``
+   * - ss, 1.62 V, 27 °C, passives low
+     - frontend
+     - pedestal 0.61 fC, knee 0.20 V above turn-off, because the delays and
+       the ramp follow the MIM corner and the replica does not
+     - listed as ``crossed_frontend``
+   * - ff, 1.98 V, 27 °C, passives high
+     - frontend
+     - window 6.88 ns; gate oxide 3.05 V on the first edge and 2.11 V
+       settled
+     - listed as ``crossed_frontend``
+   * - passives low and high
+     - bias
+     - IDAC 1164 nA (+21%) and 794 nA (−17%), as the unit current is a
+       bandgap voltage over a kit resistor
+     - listed as ``crossed_unit_current``; no trim pin exists
+   * - all four
+     - comparator
+     - every decision right, delay at 1 mV 0.31 to 0.62 ns
+     - none needed
+   * - all four
+     - dac
+     - unit 14.84 to 14.85 nA against an ideal reference, bits within 1%
+       of their weights
+     - none needed
+
+4 Not changed
 =============
 
 Two proposals were not taken. A reference-current pin or trim bits would

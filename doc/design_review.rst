@@ -85,13 +85,14 @@ not built yet, the entry says so, and signoff/pending lists the part.
        shows 2.0 fC on INP and 1.1 fC on INN flowing 1.7 to 2.5 ns after
        the edge, so the kickback does not yet land 0.8 ns before the switch
        opens.
-     - ``comparator`` bench (kickback in each phase); ``pedestal`` bench.
+     - ``comparator`` bench (kickback in each phase); ``frontend`` bench
+       (periodic pedestal).
    * - 7
      - With a pfet lvt pair (0.15 to 0.25 pF) and a 4 kΩ switch the reset loop
        has a 0.5 to 0.67 ns slowest mode and 45 to 53° of margin, and a
        2 µA bit leaves 0.3 to 1.3 fC.
      - high
-     - VREF is 0.7 V with an lvt nfet pair. A wide switch of about 1 kΩ does
+     - An lvt nfet pair, with VREF at 0.8 V since finding 12. A wide switch of about 1 kΩ does
        the bulk of the reset and is drained before the minimum switch ramps.
        The phase-margin row takes the lower of the two states. PRBS7 ones
        alternate 2 µA and 0.25 µA. The slowest reset mode is 0.46 ns at tt
@@ -106,10 +107,11 @@ not built yet, the entry says so, and signoff/pending lists the part.
      - Two-slope drive: a fast drop to 0.15 V above turn-off, then at most
        0.3 V/ns, stopping at a replica level, with the slope set by a bias
        current and a MIM capacitor.
-     - ``pedestal`` bench at every corner and over 20 mismatch samples;
-       ``frontend`` bench (PHI slope). The drop had to stop 0.25 V above
-       turn-off, with a 0.13 V/ns ramp, for 0.128 fC at tt; ff_cold misses
-       with 0.207 fC and is listed in signoff/pending.
+     - ``frontend`` bench (pedestal, knee and ramp) at every corner and over
+       20 mismatch samples. With the driver on VB (findings 12 and 18) the
+       knee stands 0.33 to 0.35 V above turn-off and the ramp runs at 0.39
+       to 0.47 V/ns; the pedestal misses at ss_hot (0.242 fC) and is listed
+       in signoff/pending.
    * - 9
      - A half step that raises the search threshold ends the search one code
        low, 0.17 fC at tt.

@@ -14,7 +14,10 @@ NETLIST  ?= build/logic/logic.spice
 export TMPDIR := /tmp
 export PDK_ROOT
 
-.PHONY: all logic logic-bench unit test crossed mismatch clean
+PYTHON_EXE ?= python3
+MAGIC      := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: all logic logic-bench layout unit test crossed mismatch clean
 
 # ----------------------------------------------------------------------------
 # Main job: whole receiver at the typical corner
@@ -56,6 +59,21 @@ logic-bench: $(NETLIST)
 	@grep -h '^FAIL\|^failures = \|^unknown_outputs = ' $(BENCH)/rtl.log $(BENCH)/gate.log $(BENCH)/reset.log
 
 # ----------------------------------------------------------------------------
+# Layout
+# ----------------------------------------------------------------------------
+
+layout: build/layout/frontend.gds doc/frontend_layout.png
+
+build/layout/frontend.gds: layout/frontend.tcl $(wildcard circuits/*.spice)
+	@mkdir -p build
+	$(MAGIC) layout/frontend.tcl < /dev/null > build/layout.log 2>&1 || (tail -20 build/layout.log; false)
+	@grep '^frontend: ' build/layout.log
+	@test -s $@
+
+doc/frontend_layout.png: build/layout/frontend.gds layout/frontend_png.py
+	$(PYTHON_EXE) layout/frontend_png.py $< $@
+
+# ----------------------------------------------------------------------------
 # Tests: what CI runs
 # ----------------------------------------------------------------------------
 
@@ -67,7 +85,7 @@ unit:
 	tclsh scripts/measure.tcl stimulus build/prbs7_stimulus.spice
 	cmp build/prbs7_stimulus.spice tests/cases/prbs7_stimulus.spice
 
-test: unit logic
+test: unit logic layout
 	@echo "signoff/pending:"
 	@cat signoff/pending
 	signoff run $(CONFIG)

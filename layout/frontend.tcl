@@ -1,0 +1,915 @@
+# ============================================================================
+# frontend.tcl            front end layout, drawn from its schematic
+# ============================================================================
+
+# Devices, sizes and connections come from circuits/frontend.spice. The tables
+# below only say where each device goes. Wires follow one fixed scheme: each
+# device terminal drops a metal3 pin into the channel beside its row, each net
+# has one metal2 track in that channel, and nets that span channels meet on a
+# metal3 riser at the right-hand side.
+
+set root  [file normalize [file join [file dirname [info script]] ..]]
+set build [file join $root build layout]
+file mkdir $build
+cd $build
+foreach stale [glob -nocomplain *.mag *.ext *.gds] {file delete $stale}
+
+drc off
+snap internal
+load frontend -silent
+
+# ----------------------------------------------------------------------------
+# Wiring rules, internal units (200 per um)
+# ----------------------------------------------------------------------------
+
+array set rule {
+    pin_w        60
+    pin_out      120
+    track_w      60
+    track_pitch  140
+    supply_w     160
+    riser_w      60
+    riser_gap    100
+    device_gap   400
+    band_gap     300
+    margin       200
+    in_w         80
+}
+
+# ----------------------------------------------------------------------------
+# Floorplan
+# ----------------------------------------------------------------------------
+
+# Bands from the bottom of the cell up. A row lists device patterns (names in
+# the flattened schematic, glob style, NAME:N splits a device into N equal
+# parts, dummy:NAME adds a shorted copy of NAME's part) and the side of its
+# channel. A channel may be kept for a single net on another metal.
+set floorplan {
+    channel switch_ch {}    {}
+    row     switch    down  {XSW XSM XSD XCF}
+    channel in_bar    {}    {}
+    row     pair      up    {dummy:XOTA/XNIN XOTA/XNIN:4 XOTA/XNREF:4 dummy:XOTA/XNIN}
+    channel pair_ch   {}    {}
+    row     cascode   down  {XDRV/XMRL:2 XOTA/XNKA XOTA/XNKB XOTA/XNT XOTA/XNCA XOTA/XNCB XOTA/XNA XOTA/XNB}
+}
+
+# order of the input pair halves along the row (A = XNIN, B = XNREF)
+set centroid {A B B A A B B A}
+
+# ----------------------------------------------------------------------------
+# Schematic
+# ----------------------------------------------------------------------------
+
+proc read_spice {file} {
+    global subckt
+    set dir [file dirname $file]
+    set handle [open $file]
+    set lines [split [read $handle] \n]
+    close $handle
+    set current ""
+    foreach line $lines {
+        regsub {\$.*} $line {} line
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} continue
+        set words [regexp -all -inline {\S+} $line]
+        set key [string tolower [lindex $words 0]]
+        if {$key eq ".include"} {
+            read_spice [file join $dir [string trim [lindex $words 1] {"'}]]
+        } elseif {$key eq ".subckt"} {
+            set current [lindex $words 1]
+            set subckt($current,ports) [lrange $words 2 end]
+            set subckt($current,body) {}
+        } elseif {$key eq ".ends"} {
+            set current ""
+        } elseif {$current ne "" && [string match -nocase x* $key]} {
+            lappend subckt($current,body) $words
+        }
+    }
+}
+
+# Flattens a subcircuit into the global list of primitive devices.
+proc flatten {name prefix map} {
+    global subckt devices
+    foreach words $subckt($name,body) {
+        set nodes {}
+        set params {}
+        foreach word [lrange $words 1 end] {
+            if {[string first = $word] > 0} {
+                lassign [split $word =] key value
+                dict set params [string tolower $key] $value
+            } else {
+                lappend nodes $word
+            }
+        }
+        set model [lindex $nodes end]
+        set nodes [lrange $nodes 0 end-1]
+        set nets {}
+        foreach node $nodes {
+            if {[dict exists $map $node]} {
+                lappend nets [dict get $map $node]
+            } else {
+                lappend nets $prefix$node
+            }
+        }
+        set path $prefix[lindex $words 0]
+        if {[info exists subckt($model,ports)]} {
+            set inner {}
+            foreach port $subckt($model,ports) net $nets {dict set inner $port $net}
+            flatten $model $path/ $inner
+        } else {
+            dict set devices $path [dict create model $model nets $nets params $params]
+        }
+    }
+}
+
+read_spice [file join $root circuits frontend.spice]
+set devices {}
+set top_map {}
+foreach port $subckt(frontend,ports) {dict set top_map $port $port}
+flatten frontend "" $top_map
+set ports $subckt(frontend,ports)
+
+# ----------------------------------------------------------------------------
+# Drawing helpers
+# ----------------------------------------------------------------------------
+
+proc paint_box {layer x1 y1 x2 y2} {
+    box values [expr {min($x1,$x2)}] [expr {min($y1,$y2)}] \
+        [expr {max($x1,$x2)}] [expr {max($y1,$y2)}]
+    paint $layer
+}
+
+# contact cut area with its metal below and above, centred on x y
+proc via {kind x y} {
+    switch $kind {
+        1 {set c 26; set below {m1 26 36}; set above {m2 26 36}}
+        1h {set c 26; set below {m1 36 26}; set above {m2 36 26}}
+        2 {set c 28; set below {m2 28 38}; set above {m3 38 33}}
+        3 {set c 32; set below {m3 42 32}; set above {m4 33 33}}
+    }
+    foreach metal [list $below $above] {
+        lassign $metal layer hx hy
+        paint_box $layer [expr {$x-$hx}] [expr {$y-$hy}] [expr {$x+$hx}] [expr {$y+$hy}]
+    }
+    paint_box via[string index $kind 0] [expr {$x-$c}] [expr {$y-$c}] [expr {$x+$c}] [expr {$y+$c}]
+}
+
+# vias from metal a up to metal b at one point
+proc stack {x y a b} {
+    for {set m $a} {$m < $b} {incr m} {via $m $x $y}
+}
+
+proc hwire {layer x1 x2 y w} {
+    paint_box $layer $x1 [expr {$y-$w/2}] $x2 [expr {$y+$w/2}]
+}
+
+proc vwire {layer x y1 y2 w} {
+    paint_box $layer [expr {$x-$w/2}] $y1 [expr {$x+$w/2}] $y2
+}
+
+# ----------------------------------------------------------------------------
+# Generated cells and their geometry
+# ----------------------------------------------------------------------------
+
+proc bbox_union {rects} {
+    set x1 1e9; set y1 1e9; set x2 -1e9; set y2 -1e9
+    foreach r $rects {
+        lassign $r a b c d
+        set x1 [expr {min($x1,$a)}]; set y1 [expr {min($y1,$b)}]
+        set x2 [expr {max($x2,$c)}]; set y2 [expr {max($y2,$d)}]
+    }
+    return [list [expr {int($x1)}] [expr {int($y1)}] [expr {int($x2)}] [expr {int($y2)}]]
+}
+
+# Joins touching rectangles into regions and returns their bounding boxes.
+proc regions {rects} {
+    set n [llength $rects]
+    for {set i 0} {$i < $n} {incr i} {set parent($i) $i}
+    for {set i 0} {$i < $n} {incr i} {
+        lassign [lindex $rects $i] a1 b1 c1 d1
+        for {set j [expr {$i+1}]} {$j < $n} {incr j} {
+            lassign [lindex $rects $j] a2 b2 c2 d2
+            if {$a1 <= $c2 && $a2 <= $c1 && $b1 <= $d2 && $b2 <= $d1} {
+                set p $i; while {$parent($p) != $p} {set p $parent($p)}
+                set q $j; while {$parent($q) != $q} {set q $parent($q)}
+                set parent($p) $q
+            }
+        }
+    }
+    set groups {}
+    for {set i 0} {$i < $n} {incr i} {
+        set p $i; while {$parent($p) != $p} {set p $parent($p)}
+        dict lappend groups $p [lindex $rects $i]
+    }
+    set boxes {}
+    dict for {p members} $groups {lappend boxes [bbox_union $members]}
+    return $boxes
+}
+
+proc read_mag {file} {
+    set handle [open $file]
+    set layer ""
+    set layers {}
+    while {[gets $handle line] >= 0} {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
+        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} {
+            dict lappend layers $layer [list $a $b $c $d]
+        }
+        if {[regexp {^string FIXED_BBOX (.*)} $line -> fixed]} {dict set layers FIXED $fixed}
+    }
+    close $handle
+    return $layers
+}
+
+proc layer_rects {layers names} {
+    set rects {}
+    foreach name $names {
+        if {[dict exists $layers $name]} {lappend rects {*}[dict get $layers $name]}
+    }
+    return $rects
+}
+
+# Reads a generated cell back and finds its terminals, in cell coordinates.
+proc device_geometry {kind file} {
+    set layers [read_mag $file]
+    set g [dict create fixed [dict get $layers FIXED]]
+    set all {}
+    dict for {name rects} $layers {
+        if {$name ni {FIXED checkpaint}} {lappend all {*}$rects}
+    }
+    dict set g bbox [bbox_union $all]
+    set metal1 [regions [layer_rects $layers {metal1 viali}]]
+    if {$kind eq "cap"} {
+        lassign [bbox_union [layer_rects $layers mimcapcontact]] cx1 cy1 cx2 cy2
+        foreach r [regions [layer_rects $layers {metal4 mimcapcontact via3}]] {
+            lassign $r a b c d
+            if {$a <= $cx1 && $c >= $cx2 && $b <= $cy1 && $d >= $cy2} {
+                dict set g top $r
+            } else {
+                dict set g bottom $r
+            }
+        }
+        dict set g ring [bbox_union [layer_rects $layers {metal3}]]
+        return $g
+    }
+    dict set g ring [bbox_union [layer_rects $layers {locali}]]
+    lassign [dict get $g ring] rx1 ry1 rx2 ry2
+    if {$kind eq "res"} {
+        set ends [lsort -integer -index 1 [lmap r $metal1 {
+            if {[lindex $r 1] > $ry2 - 80} continue; set r}]]
+        dict set g ends $ends
+        dict set g rail [lindex [lsort -integer -index 1 $metal1] end]
+        return $g
+    }
+    lassign [bbox_union [layer_rects $layers {ndiff pdiff ndiffc pdiffc}]] dx1 dy1 dx2 dy2
+    set strips {}; set top {}; set bottom {}
+    foreach r $metal1 {
+        lassign $r a b c d
+        set ym [expr {($b+$d)/2}]
+        if {$b > $ry2 - 80} {
+            dict set g rail $r
+        } elseif {$ym > $dy1 && $ym < $dy2} {
+            lappend strips $r
+        } elseif {$ym >= $dy2} {
+            lappend top $r
+        } else {
+            lappend bottom $r
+        }
+    }
+    dict set g diff [list $dx1 $dy1 $dx2 $dy2]
+    dict set g strips [lsort -integer -index 0 $strips]
+    dict set g top [lsort -integer -index 0 $top]
+    dict set g bottom [lsort -integer -index 0 $bottom]
+    return $g
+}
+
+proc shift {r dx dy} {
+    lassign $r a b c d
+    return [list [expr {$a+$dx}] [expr {$b+$dy}] [expr {$c+$dx}] [expr {$d+$dy}]]
+}
+
+# ----------------------------------------------------------------------------
+# Device parts
+# ----------------------------------------------------------------------------
+
+proc kind_of {model} {
+    if {[string match *cap_mim* $model]} {return cap}
+    if {[string match *res_* $model]} {return res}
+    if {[string match *pfet* $model]} {return pmos}
+    return nmos
+}
+
+# Splits the schematic's devices into generated parts: part name, device,
+# generator parameters and nets.
+proc make_part {name device count dummy} {
+    global parts part_order
+    set model [dict get $device model]
+    set nets [dict get $device nets]
+    set params [dict get $device params]
+    set kind [kind_of $model]
+    set generator sky130::$model
+    switch $kind {
+        cap {
+            set gen [list w [dict get $params w] l [dict get $params l] wmin 1 lmin 1]
+        }
+        res {
+            set w [dict get $params w]
+            set suffix [string map {. p} [format %.2f $w]]
+            set generator sky130::${model}_$suffix
+            set gen [list w $w l [dict get $params l] guard 1 viagt 100]
+            if {[lindex $nets 2] ne "VSS"} {lappend gen n_guard 1}
+        }
+        default {
+            set nf [expr {[dict exists $params nf] ? [dict get $params nf] : 1}]
+            set m [expr {[dict exists $params m] ? [dict get $params m] : 1}]
+            set fingers [expr {$nf*$m}]
+            set width [expr {[dict get $params w]*$m/double($fingers)}]
+            set l [dict get $params l]
+            if {$fingers % $count} {error "$name: $fingers fingers in $count parts"}
+            set nf [expr {$fingers/$count}]
+            set gen [list w [format %.3f $width] l $l nf $nf guard 1 viagt 100]
+            if {$nf == 1 || $l >= 0.26} {lappend gen topc 1 botc 0}
+            if {$dummy} {set nets [lrepeat 4 VSS]}
+        }
+    }
+    dict set parts $name [dict create kind $kind generator $generator gen $gen nets $nets]
+    lappend part_order $name
+}
+
+proc cell_name {name} {string map {/ _ : _} $name}
+
+# ----------------------------------------------------------------------------
+# Rows from the floorplan
+# ----------------------------------------------------------------------------
+
+set parts {}
+set part_order {}
+set placed {}
+set bands {}
+
+proc expand_pattern {pattern} {
+    global devices placed centroid
+    if {[regexp {^dummy:(.*)} $pattern -> base]} {
+        set index 0
+        while {[dict exists $::parts dummy$index/$base]} {incr index}
+        set name dummy$index/$base
+        make_part $name [dict get $devices $base] [dummy_split $base] 1
+        return [list $name]
+    }
+    set count 1
+    regexp {^(.*):(\d+)$} $pattern -> pattern count
+    set names {}
+    foreach name [lsort [dict keys $devices]] {
+        if {[string match $pattern $name] && $name ni $placed} {
+            lappend placed $name
+            if {$count == 1} {
+                make_part $name [dict get $devices $name] 1 0
+                lappend names $name
+            } else {
+                for {set i 0} {$i < $count} {incr i} {
+                    make_part $name:$i [dict get $devices $name] $count 0
+                    lappend names $name:$i
+                }
+            }
+        }
+    }
+    return $names
+}
+
+proc dummy_split {base} {
+    global floorplan
+    foreach {type name side patterns} $floorplan {
+        foreach pattern $patterns {
+            if {[regexp {^(.*):(\d+)$} $pattern -> device count] && $device eq $base} {return $count}
+        }
+    }
+    return 1
+}
+
+foreach {type name side patterns} $floorplan {
+    set members {}
+    foreach pattern $patterns {lappend members {*}[expand_pattern $pattern]}
+    lappend bands [dict create type $type name $name side $side members $members]
+}
+
+# the input pair in its common-centroid order
+foreach index [lsearch -all -regexp $bands {name pair }] {
+    set members [dict get [lindex $bands $index] members]
+    set a [lsearch -all -inline $members XOTA/XNIN:*]
+    set b [lsearch -all -inline $members XOTA/XNREF:*]
+    set order [list [lindex $members 0]]
+    foreach half $centroid {
+        if {$half eq "A"} {set a [lassign $a next]} else {set b [lassign $b next]}
+        lappend order $next
+    }
+    lappend order [lindex $members end]
+    lset bands $index [dict replace [lindex $bands $index] members $order]
+}
+
+# Devices that no row names go into rows of their own kind, so the layout
+# always holds the whole schematic.
+set spare {}
+foreach name [lsort [dict keys $devices]] {
+    if {$name in $placed} continue
+    set device [dict get $devices $name]
+    set kind [kind_of [dict get $device model]]
+    set group $kind
+    if {$kind in {pmos res}} {append group :[lindex [dict get $device nets] end]}
+    dict lappend spare $group $name
+}
+dict for {group names} $spare {
+    set members {}
+    foreach name $names {
+        lappend placed $name
+        make_part $name [dict get $devices $name] 1 0
+        lappend members $name
+    }
+    lappend bands [dict create type gap name {} side {} members {}]
+    lappend bands [dict create type channel name spare_${group}_ch side {} members {}]
+    lappend bands [dict create type row name spare_$group side down members $members]
+}
+
+# ----------------------------------------------------------------------------
+# Generate every part, then read the cells back
+# ----------------------------------------------------------------------------
+
+# Magic refuses an exact copy on top of another, so each part starts apart.
+set offset 0
+foreach name $part_order {
+    set part [dict get $parts $name]
+    box values $offset -40000 $offset -40000
+    incr offset 8000
+    magic::gencell [dict get $part generator] [cell_name $name] {*}[dict get $part gen]
+    dict set parts $name def [instance list celldef [cell_name $name]]
+}
+writeall force
+foreach name $part_order {
+    set part [dict get $parts $name]
+    set g [device_geometry [dict get $part kind] [dict get $part def].mag]
+    dict set parts $name geometry $g
+    dict set parts $name origin [lrange [instance list abutment [cell_name $name]] 0 1]
+}
+
+# ----------------------------------------------------------------------------
+# Local wiring of one part, and the pins it leaves
+# ----------------------------------------------------------------------------
+
+# A pin is {net x y from}: a metal3 wire starts at x y, over a via stack from
+# metal "from" (4 for a capacitor plate, which stays on metal4).
+proc draw_part {name tx ty} {
+    global parts rule
+    set part [dict get $parts $name]
+    set g [dict get $part geometry]
+    set nets [dict get $part nets]
+    lassign [shift [dict get $g ring] $tx $ty] rx1 ry1 rx2 ry2
+    set gx [expr {$rx1 - $rule(pin_out)}]
+    set sx [expr {$rx2 + $rule(pin_out)}]
+    set pins {}
+    switch [dict get $part kind] {
+        cap {
+            lassign [shift [dict get $g top] $tx $ty] ax1 ay1 ax2 ay2
+            lassign [shift [dict get $g bottom] $tx $ty] bx1 by1 bx2 by2
+            lappend pins [list [lindex $nets 0] [expr {($ax1+$ax2)/2}] [list $ay1 $ay2] 4]
+            lappend pins [list [lindex $nets 1] [expr {($bx1+$bx2)/2}] [list $by1 $by2] 4]
+        }
+        res {
+            lassign [lmap r [dict get $g ends] {shift $r $tx $ty}] low high
+            set y [expr {[lindex $high 3] - 40}]
+            hwire m1 [expr {$gx - 36}] [lindex $high 2] $y 46
+            via 1 $gx $y
+            lappend pins [list [lindex $nets 0] $gx $y 2]
+            set y [expr {[lindex $low 1] + 40}]
+            hwire m1 [lindex $low 0] [expr {$sx + 36}] $y 46
+            via 1 $sx $y
+            lappend pins [list [lindex $nets 1] $sx $y 2]
+        }
+        default {
+            lassign $nets drain gate source
+            set strips [lmap r [dict get $g strips] {shift $r $tx $ty}]
+            set top [lmap r [dict get $g top] {shift $r $tx $ty}]
+            set bottom [lmap r [dict get $g bottom] {shift $r $tx $ty}]
+
+            # gate bars, joined at the left
+            lassign [lindex $top 0] - py1 - py2
+            set ytop [expr {($py1+$py2)/2}]
+            paint_box m1 [expr {$gx - 36}] $py1 [lindex $top end 2] $py2
+            via 1 $gx $ytop
+            if {[llength $bottom]} {
+                lassign [lindex $bottom 0] - py1 - py2
+                set ybottom [expr {($py1+$py2)/2}]
+                paint_box m1 [expr {$gx - 36}] $py1 [lindex $bottom end 2] $py2
+                via 1 $gx $ybottom
+                vwire m2 $gx $ybottom $ytop 52
+            }
+            lappend pins [list $gate $gx $ytop 2]
+
+            # Narrow fingers with gate contacts at both ends leave room for
+            # one strap over the diffusion only. That suits a diode: each
+            # drain joins the gate contacts beside it in metal1.
+            lassign [lindex $strips 0] - sy1 - sy2
+            if {[llength $bottom] && $sy2 - $sy1 < 240} {
+                if {$drain ne $gate} {error "$name: narrow fingers with both gate rows need drain = gate"}
+                set ys [expr {($sy1+$sy2)/2}]
+                set xs {}
+                foreach r $strips index [lsearch -all $strips *] {
+                    lassign $r x1 y1 x2 y2
+                    set xc [expr {($x1+$x2)/2}]
+                    if {$index % 2} {
+                        via 1h $xc $ys
+                        lappend xs $xc
+                        continue
+                    }
+                    foreach pad [concat $top $bottom] {
+                        lassign $pad px1 py1 px2 py2
+                        if {abs(($px1+$px2)/2 - $xc) > 60} continue
+                        paint_box m1 [expr {min($px1,$x1)}] $py1 [expr {max($px2,$x2)}] $py2
+                        paint_box m1 $x1 [expr {min($y1,$py1)}] $x2 [expr {max($y2,$py2)}]
+                    }
+                }
+                foreach row [list $top $bottom] {
+                    lassign [lindex $row 0] - py1 - py2
+                    set y [expr {($py1+$py2)/2}]
+                    foreach pad $row {via 1h [expr {([lindex $pad 0]+[lindex $pad 2])/2}] $y}
+                    hwire m2 $gx [expr {[lindex $row end 2] + 10}] $y 60
+                }
+                hwire m2 [expr {[lindex $xs 0] - 36}] [expr {$sx + 28}] $ys 52
+                lappend pins [list $source $sx $ys 2]
+                return $pins
+            }
+
+            # Drains on even strips, sources on odd ones. Without bottom
+            # gate contacts the strips run down out of the ring; with them
+            # the straps cross the fingers.
+            if {[llength $bottom]} {
+                lassign [lindex $strips 0] - sy1 - sy2
+                set quarter [expr {($sy2 - $sy1)/4}]
+                set yd [expr {$sy2 - $quarter}]
+                set ys [expr {$sy1 + $quarter}]
+            } else {
+                set yd [expr {$ry1 - 90}]
+                set ys [expr {$yd - 140}]
+            }
+            set xd {}; set xs {}
+            foreach r $strips index [lsearch -all $strips *] {
+                lassign $r x1 y1 x2 y2
+                set xc [expr {($x1+$x2)/2}]
+                set y [expr {$index % 2 ? $ys : $yd}]
+                if {$y < $y1} {paint_box m1 $x1 $y $x2 $y2}
+                via 1 $xc $y
+                if {$index % 2} {lappend xs $xc} else {lappend xd $xc}
+            }
+            hwire m2 [expr {[lindex $xd 0] - 26}] [expr {[lindex $xd end] + 26}] $yd 60
+            hwire m2 [expr {[lindex $xs 0] - 26}] [expr {$sx + 28}] $ys 60
+            set middle [expr {($rx1+$rx2)/2}]
+            set xpin [lindex [lsort -real -index 1 [lmap x $xd {list $x [expr {abs($x-$middle)}]}]] 0 0]
+            lappend pins [list $drain $xpin $yd 2]
+            lappend pins [list $source $sx $ys 2]
+        }
+    }
+    return $pins
+}
+
+# How far a part reaches above and below the top of its ring, cell units.
+proc part_extent {name} {
+    global parts
+    set part [dict get $parts $name]
+    set g [dict get $part geometry]
+    lassign [dict get $g ring] - ry1 - ry2
+    lassign [dict get $g bbox] - by1 - by2
+    set low $by1
+    if {[dict get $part kind] in {nmos pmos} && ![llength [dict get $g bottom]]} {
+        set low [expr {min($low, $ry1 - 90 - 140 - 40)}]
+    }
+    return [list [expr {$by2 - $ry2}] [expr {$ry2 - $low}]]
+}
+
+# ----------------------------------------------------------------------------
+# Pins to channels
+# ----------------------------------------------------------------------------
+
+# a channel listed with nets is kept for them: {nets layer}
+set dedicated {
+    in_bar {{IN} m4}
+}
+
+set band_count [llength $bands]
+for {set i 0} {$i < $band_count} {incr i} {
+    set band [lindex $bands $i]
+    dict set band nets {}
+    lset bands $i $band
+}
+
+# neighbouring channel of row i on a side, or -1
+proc neighbour {i side} {
+    global bands
+    set j [expr {$side eq "up" ? $i + 1 : $i - 1}]
+    if {$j < 0 || $j >= [llength $bands]} {return -1}
+    if {[dict get [lindex $bands $j] type] ne "channel"} {return -1}
+    return $j
+}
+
+proc channel_of {i net} {
+    global bands dedicated
+    foreach side {up down} {
+        set j [neighbour $i $side]
+        if {$j < 0} continue
+        set name [dict get [lindex $bands $j] name]
+        if {[dict exists $dedicated $name] && $net in [lindex [dict get $dedicated $name] 0]} {return $j}
+    }
+    set j [neighbour $i [dict get [lindex $bands $i] side]]
+    if {$j < 0} {error "row [dict get [lindex $bands $i] name] has no channel on its side"}
+    set name [dict get [lindex $bands $j] name]
+    if {[dict exists $dedicated $name]} {error "$net has no channel beside row [dict get [lindex $bands $i] name]"}
+    return $j
+}
+
+# nets of every channel
+for {set i 0} {$i < $band_count} {incr i} {
+    set band [lindex $bands $i]
+    if {[dict get $band type] ne "row"} continue
+    foreach name [dict get $band members] {
+        set nets [dict get $parts $name nets]
+        switch [dict get $parts $name kind] {
+            cap {set terminals [lrange $nets 0 1]}
+            res {set terminals [lrange $nets 0 1]}
+            default {set terminals [lrange $nets 0 2]}
+        }
+        foreach net $terminals {
+            set j [channel_of $i $net]
+            set channel [lindex $bands $j]
+            if {$net ni [dict get $channel nets]} {
+                dict lappend channel nets $net
+                lset bands $j $channel
+            }
+        }
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Band heights and positions
+# ----------------------------------------------------------------------------
+
+set y $rule(margin)
+for {set i 0} {$i < $band_count} {incr i} {
+    set band [lindex $bands $i]
+    switch [dict get $band type] {
+        gap {
+            set y [expr {$y + 2*$rule(band_gap)}]
+        }
+        channel {
+            set count [llength [dict get $band nets]]
+            dict set band y0 $y
+            set y [expr {$y + 200 + max(0, $count - 1)*$rule(track_pitch)}]
+            dict set band y1 $y
+        }
+        row {
+            set above 0; set below 0
+            foreach name [dict get $band members] {
+                lassign [part_extent $name] up down
+                set above [expr {max($above, $up)}]
+                set below [expr {max($below, $down)}]
+            }
+            set y [expr {$y + $rule(band_gap)}]
+            dict set band y0 $y
+            dict set band ytop [expr {$y + $below}]
+            set y [expr {$y + $below + $above + $rule(band_gap)}]
+            dict set band y1 $y
+        }
+    }
+    lset bands $i $band
+}
+set cell_top $y
+
+# ----------------------------------------------------------------------------
+# Place parts and draw their local wiring
+# ----------------------------------------------------------------------------
+
+set all_pins {}
+set rails {}
+set right 0
+for {set i 0} {$i < $band_count} {incr i} {
+    set band [lindex $bands $i]
+    if {[dict get $band type] ne "row"} continue
+    set x [expr {$rule(margin) + 2*$rule(pin_out)}]
+    set ytop [dict get $band ytop]
+    set wells {}
+    set rail_box {}
+    set body {}
+    foreach name [dict get $band members] {
+        set part [dict get $parts $name]
+        set g [dict get $part geometry]
+        lassign [dict get $g ring] rx1 ry1 rx2 ry2
+        set tx [expr {$x - $rx1}]
+        set ty [expr {$ytop - $ry2}]
+
+        # move the generated cell so that its ring's corner is at x, ytop
+        lassign [dict get $part origin] ox oy
+        lassign [dict get $g fixed] fx fy
+        set cell [cell_name $name]
+        select cell $cell
+        lassign [box values] bx by
+        move to [expr {$bx + $tx - ($ox - $fx)}] [expr {$by + $ty - ($oy - $fy)}]
+        select clear
+
+        foreach pin [draw_part $name $tx $ty] {
+            lappend all_pins [linsert $pin 0 [channel_of $i [lindex $pin 0]]]
+        }
+        set kind [dict get $part kind]
+        if {$kind ne "cap"} {
+            lappend rail_box [shift [dict get $g rail] $tx $ty]
+            lappend body [lindex [dict get $part nets] end]
+        }
+        if {$kind eq "pmos" || ($kind eq "res" && [lindex [dict get $part nets] end] ne "VSS")} {
+            lappend wells [shift [dict get $g bbox] $tx $ty]
+        }
+        set x [expr {$rx2 + $tx + $rule(device_gap)}]
+    }
+    set right [expr {max($right, $x)}]
+    if {[llength $wells]} {
+        lassign [bbox_union $wells] wx1 wy1 wx2 wy2
+        paint_box nwell $wx1 $wy1 $wx2 $wy2
+    }
+    if {[llength $rail_box]} {
+        if {[llength [lsort -unique $body]] != 1} {error "row [dict get $band name] mixes bodies $body"}
+        lassign [bbox_union $rail_box] - ay1 - ay2
+        lappend rails [list [lindex $body 0] [lindex $rail_box 0 0] $ay1 $ay2]
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Tracks, pins and risers
+# ----------------------------------------------------------------------------
+
+# nets found in more than one channel, or with a rail, get a riser
+set reach {}
+foreach pin $all_pins {
+    lassign $pin j net
+    if {[dict exists $dedicated [dict get [lindex $bands $j] name]]} continue
+    dict set reach $net $j 1
+}
+foreach rail $rails {dict set reach [lindex $rail 0] rail 1}
+proc riser_width {net} {
+    global rule
+    expr {$net in {VSS VDD VB} ? $rule(supply_w) : $rule(riser_w)}
+}
+
+set risers {}
+set rx [expr {$right + $rule(margin)}]
+foreach net [lsort [dict keys $reach]] {
+    if {[dict size [dict get $reach $net]] > 1 || $net in {VSS VDD VB}} {
+        set half [expr {[riser_width $net]/2}]
+        dict set risers $net [expr {$rx + $half}]
+        set rx [expr {$rx + 2*$half + $rule(riser_gap)}]
+    }
+}
+set cell_right [expr {$rx + $rule(margin)}]
+
+# Track order in each channel: a pin from above must land on a higher track
+# than a pin from below that it would overlap.
+proc track_order {j} {
+    global bands all_pins rule
+    set band [lindex $bands $j]
+    set nets [dict get $band nets]
+    set above {}; set below {}
+    foreach pin $all_pins {
+        lassign $pin k net x y
+        if {$k != $j} continue
+        if {[lindex $y 0] > [dict get $band y0]} {lappend above [list $net $x]} else {lappend below [list $net $x]}
+    }
+    set higher {}
+    foreach a $above {
+        foreach b $below {
+            if {[lindex $a 0] ne [lindex $b 0] && abs([lindex $a 1] - [lindex $b 1]) < $rule(track_pitch)} {
+                dict lappend higher [lindex $a 0] [lindex $b 0]
+            }
+        }
+    }
+    set order {}
+    set left $nets
+    while {[llength $left]} {
+        set found ""
+        foreach net $left {
+            set blocked 0
+            if {[dict exists $higher $net]} {
+                foreach lower [dict get $higher $net] {
+                    if {$lower in $left} {set blocked 1}
+                }
+            }
+            if {!$blocked} {set found $net; break}
+        }
+        if {$found eq ""} {error "channel [dict get $band name]: pins cross on nets $left"}
+        lappend order $found
+        set left [lsearch -all -inline -not -exact $left $found]
+    }
+    return $order
+}
+
+set tracks {}
+for {set j 0} {$j < $band_count} {incr j} {
+    set band [lindex $bands $j]
+    if {[dict get $band type] ne "channel"} continue
+    set y [expr {[dict get $band y0] + 100}]
+    foreach net [track_order $j] {
+        dict set tracks $j,$net $y
+        set y [expr {$y + $rule(track_pitch)}]
+    }
+}
+
+# pins
+set extent {}
+foreach pin $all_pins {
+    lassign $pin j net x span from
+    set ty [dict get $tracks $j,$net]
+    set name [dict get [lindex $bands $j] name]
+    set special [dict exists $dedicated $name]
+    if {$from == 4} {
+        lassign $span y1 y2
+        set y [expr {$ty > $y2 ? $y2 : $y1}]
+        vwire m4 $x $y $ty $rule(pin_w)
+        if {!$special} {
+            stack $x $ty 2 4
+            paint_box m3 [expr {$x - 42}] [expr {$ty - 62}] [expr {$x + 42}] [expr {$ty + 62}]
+        }
+    } else {
+        # metal3 needs 0.24 um2, so a short pin grows back over its device
+        set y $span
+        if {$from == 2} {via 2 $x $y}
+        set end [expr {$y > $ty ? max($y, $ty + 124) : min($y, $ty - 124)}]
+        vwire m3 $x $end $ty $rule(pin_w)
+        if {$special} {via 3 $x $ty} else {via 2 $x $ty}
+    }
+    dict lappend extent $j,$net $x
+}
+
+# tracks
+foreach key [dict keys $extent] {
+    lassign [split $key ,] j net
+    set xs [dict get $extent $key]
+    set ty [dict get $tracks $key]
+    set name [dict get [lindex $bands $j] name]
+    set x1 [expr {[tcl::mathfunc::min {*}$xs] - 40}]
+    set x2 [expr {[tcl::mathfunc::max {*}$xs] + 40}]
+    if {[dict exists $dedicated $name]} {
+        hwire [lindex [dict get $dedicated $name] 1] $x1 $x2 $ty $rule(in_w)
+        continue
+    }
+    set width $rule(track_w)
+    if {[dict exists $risers $net]} {
+        set x2 [expr {[dict get $risers $net] + 40}]
+        via 2 [dict get $risers $net] $ty
+        dict lappend riser_ends $net $ty
+    }
+    hwire m2 $x1 $x2 $ty $width
+}
+
+# rails
+foreach rail $rails {
+    lassign $rail net x ay1 ay2
+    set xr [dict get $risers $net]
+    paint_box m1 [expr {$x - 100}] $ay1 [expr {$xr + 40}] $ay2
+    set y [expr {($ay1 + $ay2)/2}]
+    stack $xr $y 1 3
+    dict lappend riser_ends $net $y
+}
+
+# risers
+dict for {net xr} $risers {
+    set ys [dict get $riser_ends $net]
+    set y1 [expr {[tcl::mathfunc::min {*}$ys] - 40}]
+    set y2 [expr {[tcl::mathfunc::max {*}$ys] + 40}]
+    vwire m3 $xr $y1 $y2 [riser_width $net]
+}
+
+# ----------------------------------------------------------------------------
+# Ports
+# ----------------------------------------------------------------------------
+
+foreach net $ports {
+    if {[dict exists $risers $net]} {
+        set xr [dict get $risers $net]
+        set y [tcl::mathfunc::max {*}[dict get $riser_ends $net]]
+        box values [expr {$xr - 30}] [expr {$y - 30}] [expr {$xr + 30}] [expr {$y + 30}]
+        label $net c metal3
+        continue
+    }
+    set key [lsearch -inline [dict keys $tracks] *,$net]
+    if {$key eq ""} {error "port $net is not drawn"}
+    lassign [split $key ,] j
+    set layer metal2
+    set name [dict get [lindex $bands $j] name]
+    if {[dict exists $dedicated $name]} {set layer metal4}
+    set x [tcl::mathfunc::min {*}[dict get $extent $key]]
+    set y [dict get $tracks $key]
+    box values [expr {$x - 30}] [expr {$y - 30}] [expr {$x + 30}] [expr {$y + 30}]
+    label $net c $layer
+}
+
+# ----------------------------------------------------------------------------
+# Write
+# ----------------------------------------------------------------------------
+
+select top cell
+puts "frontend: [llength $part_order] generated parts, [expr {$cell_right/200.0}] x [expr {$cell_top/200.0}] um"
+writeall force
+gds write frontend.gds
+quit -noprompt

@@ -24,13 +24,14 @@ load frontend -silent
 
 array set rule {
     pin_w        60
-    pin_out      120
+    pin_out      60
     track_w      60
     track_pitch  140
     supply_w     160
     riser_w      60
     riser_gap    100
-    device_gap   400
+    device_gap   280
+    cap_gap      420
     band_gap     300
     margin       200
     in_w         80
@@ -40,17 +41,48 @@ array set rule {
 # Floorplan
 # ----------------------------------------------------------------------------
 
-# Bands from the bottom of the cell up. A row lists device patterns (names in
-# the flattened schematic, glob style, NAME:N splits a device into N equal
-# parts, dummy:NAME adds a shorted copy of NAME's part) and the side of its
-# channel. A channel may be kept for a single net on another metal.
+# Bands from the bottom of the cell up, rows between channels. A row gives
+# the side a pin takes when both channels would do, the kind of device it
+# takes (with the body for pmos and resistors), and device patterns: names in
+# the flattened schematic, glob style. NAME:N splits a device into N equal
+# parts and dummy:NAME adds a shorted copy of one of NAME's parts. The
+# channel in_bar is kept for IN alone, on metal4.
 set floorplan {
-    channel switch_ch {}    {}
-    row     switch    down  {XSW XSM XSD XCF}
-    channel in_bar    {}    {}
-    row     pair      up    {dummy:XOTA/XNIN XOTA/XNIN:4 XOTA/XNREF:4 dummy:XOTA/XNIN}
-    channel pair_ch   {}    {}
-    row     cascode   down  {XDRV/XMRL:2 XOTA/XNKA XOTA/XNKB XOTA/XNT XOTA/XNCA XOTA/XNCB XOTA/XNA XOTA/XNB}
+    channel switch_ch   -     -         {}
+    row     switch      down  *         {XSW XSM XSD XCF}
+    channel in_bar      -     -         {}
+    row     pair        up    nmos      {dummy:XOTA/XNIN XOTA/XNIN:4 XOTA/XNREF:4 dummy:XOTA/XNIN}
+    channel pair_ch     -     -         {}
+    row     ota_n       down  *         {XOTA/XNKA XOTA/XNKB XOTA/XNT XOTA/XNCA XOTA/XNCB XOTA/XNA XOTA/XNB
+                                         XOTA/XRA XOTA/XRB XOTA/XNIFE XOTA/XNBP XOTA/XNBPC XOTA/XNBNC}
+    channel ota_ch      -     -         {}
+    row     ota_p       down  pmos:VDD  {XOTA/XPCA XOTA/XPCB XOTA/XPA XOTA/XPB XOTA/XPBP XOTA/XPBNC XOTA/XPBPC}
+    channel ota_res_ch  -     -         {}
+    row     ota_res     down  *         {XOTA/XRPA XOTA/XRPB XOTA/XRBP XOTA/XRBNC XOTA/XC*}
+    channel drv_ch      -     -         {}
+    row     drv_out_n   down  nmos      {XDRV/XMFC XDRV/XMFE XDRV/XMRC XDRV/XMRE XDRV/XMRF XDRV/XMRI XDRV/XGW/XNC
+                                         XDRV/XGW/XND XDRV/XDPC XDRV/XDPD XDRV/XMKP XDRV/XSKP}
+    channel drv_out_ch  -     -         {}
+    row     drv_vb      down  pmos:VB   {XDRV/XMPU XDRV/XMFD XDRV/XMPS XDRV/XGW/* XDRV/XDP* XDRV/XSDC
+                                         XDRV/*/XRG XDRV/*/XRGB XDRV/XPHR XDRV/XPLR XDRV/XPRB XDRV/XPI*}
+    channel drv_vb_ch   -     -         {}
+    row     drv_cap     down  cap       {XDRV/XCRMP XDRV/*/XCG XDRV/*/XCGB XDRV/XCSV XDRV/XCS* XDRV/XC*}
+    channel drv_cap_ch  -     -         {}
+    row     drv_p       down  pmos:VDD  {XDRV/X* XDRV/*/X*}
+    channel drv_p_ch    -     -         {}
+    row     drv_n       up    nmos      {XDRV/XK* XDRV/XL* XDRV/XD* XDRV/XW* XDRV/XP* XDRV/XS* XDRV/XI*
+                                         XDRV/*/X*}
+    channel drv_n_ch    -     -         {}
+    row     drv_bias    down  nmos      {XDRV/XMRL:2 XDRV/X*}
+    channel pump_ch     -     -         {}
+    row     pump_n      up    nmos      {XPMP/X*}
+    channel pump_n_ch   -     -         {}
+    row     pump_p      down  pmos:VDD  {XPMP/X*}
+    channel pump_p_ch   -     -         {}
+    row     pump_vb     down  pmos:VB   {XPMP/X*}
+    channel pump_vb_ch  -     -         {}
+    row     pump_cap    down  cap       {XPMP/X*}
+    channel pump_cap_ch -     -         {}
 }
 
 # order of the input pair halves along the row (A = XNIN, B = XNREF)
@@ -133,7 +165,10 @@ set ports $subckt(frontend,ports)
 # Drawing helpers
 # ----------------------------------------------------------------------------
 
+set dry 0
+
 proc paint_box {layer x1 y1 x2 y2} {
+    if {$::dry} return
     box values [expr {min($x1,$x2)}] [expr {min($y1,$y2)}] \
         [expr {max($x1,$x2)}] [expr {max($y1,$y2)}]
     paint $layer
@@ -347,8 +382,14 @@ set part_order {}
 set placed {}
 set bands {}
 
-proc expand_pattern {pattern} {
-    global devices placed centroid
+proc group_of {device} {
+    set kind [kind_of [dict get $device model]]
+    if {$kind in {pmos res}} {append kind :[lindex [dict get $device nets] end]}
+    return $kind
+}
+
+proc expand_pattern {pattern filter} {
+    global devices placed
     if {[regexp {^dummy:(.*)} $pattern -> base]} {
         set index 0
         while {[dict exists $::parts dummy$index/$base]} {incr index}
@@ -360,16 +401,17 @@ proc expand_pattern {pattern} {
     regexp {^(.*):(\d+)$} $pattern -> pattern count
     set names {}
     foreach name [lsort [dict keys $devices]] {
-        if {[string match $pattern $name] && $name ni $placed} {
-            lappend placed $name
-            if {$count == 1} {
-                make_part $name [dict get $devices $name] 1 0
-                lappend names $name
-            } else {
-                for {set i 0} {$i < $count} {incr i} {
-                    make_part $name:$i [dict get $devices $name] $count 0
-                    lappend names $name:$i
-                }
+        set device [dict get $devices $name]
+        if {![string match $pattern $name] || $name in $placed} continue
+        if {![string match $filter [group_of $device]]} continue
+        lappend placed $name
+        if {$count == 1} {
+            make_part $name $device 1 0
+            lappend names $name
+        } else {
+            for {set i 0} {$i < $count} {incr i} {
+                make_part $name:$i $device $count 0
+                lappend names $name:$i
             }
         }
     }
@@ -378,7 +420,7 @@ proc expand_pattern {pattern} {
 
 proc dummy_split {base} {
     global floorplan
-    foreach {type name side patterns} $floorplan {
+    foreach {type name side filter patterns} $floorplan {
         foreach pattern $patterns {
             if {[regexp {^(.*):(\d+)$} $pattern -> device count] && $device eq $base} {return $count}
         }
@@ -386,9 +428,9 @@ proc dummy_split {base} {
     return 1
 }
 
-foreach {type name side patterns} $floorplan {
+foreach {type name side filter patterns} $floorplan {
     set members {}
-    foreach pattern $patterns {lappend members {*}[expand_pattern $pattern]}
+    foreach pattern $patterns {lappend members {*}[expand_pattern $pattern $filter]}
     lappend bands [dict create type $type name $name side $side members $members]
 }
 
@@ -411,11 +453,7 @@ foreach index [lsearch -all -regexp $bands {name pair }] {
 set spare {}
 foreach name [lsort [dict keys $devices]] {
     if {$name in $placed} continue
-    set device [dict get $devices $name]
-    set kind [kind_of [dict get $device model]]
-    set group $kind
-    if {$kind in {pmos res}} {append group :[lindex [dict get $device nets] end]}
-    dict lappend spare $group $name
+    dict lappend spare [group_of [dict get $devices $name]] $name
 }
 dict for {group names} $spare {
     set members {}
@@ -608,6 +646,29 @@ proc neighbour {i side} {
     return $j
 }
 
+proc part_terminals {name} {
+    global parts
+    set nets [dict get $parts $name nets]
+    if {[dict get $parts $name kind] in {cap res}} {return [lrange $nets 0 1]}
+    return [lrange $nets 0 2]
+}
+
+# Nets of each row, to send a pin to the channel shared with the row that
+# needs the same net.
+set row_nets {}
+for {set i 0} {$i < $band_count} {incr i} {
+    set band [lindex $bands $i]
+    if {[dict get $band type] ne "row"} continue
+    set nets {}
+    foreach name [dict get $band members] {lappend nets {*}[part_terminals $name]}
+    dict set row_nets $i [lsort -unique $nets]
+}
+
+proc wanted {i net} {
+    global row_nets
+    expr {[dict exists $row_nets $i] && $net in [dict get $row_nets $i]}
+}
+
 proc channel_of {i net} {
     global bands dedicated
     foreach side {up down} {
@@ -616,10 +677,21 @@ proc channel_of {i net} {
         set name [dict get [lindex $bands $j] name]
         if {[dict exists $dedicated $name] && $net in [lindex [dict get $dedicated $name] 0]} {return $j}
     }
-    set j [neighbour $i [dict get [lindex $bands $i] side]]
-    if {$j < 0} {error "row [dict get [lindex $bands $i] name] has no channel on its side"}
-    set name [dict get [lindex $bands $j] name]
-    if {[dict exists $dedicated $name]} {error "$net has no channel beside row [dict get [lindex $bands $i] name]"}
+    set up [neighbour $i up]
+    set down [neighbour $i down]
+    foreach j [list $up $down] {
+        if {$j >= 0 && [dict exists $dedicated [dict get [lindex $bands $j] name]]} {
+            if {$j == $up} {set up -1} else {set down -1}
+        }
+    }
+    set above [expr {$up >= 0 && [wanted [expr {$i + 2}] $net]}]
+    set below [expr {$down >= 0 && [wanted [expr {$i - 2}] $net]}]
+    if {$above && !$below} {return $up}
+    if {$below && !$above} {return $down}
+    set side [dict get [lindex $bands $i] side]
+    set j [expr {$side eq "up" ? $up : $down}]
+    if {$j < 0} {set j [expr {$side eq "up" ? $down : $up}]}
+    if {$j < 0} {error "row [dict get [lindex $bands $i] name] has no channel for $net"}
     return $j
 }
 
@@ -628,12 +700,7 @@ for {set i 0} {$i < $band_count} {incr i} {
     set band [lindex $bands $i]
     if {[dict get $band type] ne "row"} continue
     foreach name [dict get $band members] {
-        set nets [dict get $parts $name nets]
-        switch [dict get $parts $name kind] {
-            cap {set terminals [lrange $nets 0 1]}
-            res {set terminals [lrange $nets 0 1]}
-            default {set terminals [lrange $nets 0 2]}
-        }
+        set terminals [part_terminals $name]
         foreach net $terminals {
             set j [channel_of $i $net]
             set channel [lindex $bands $j]
@@ -643,6 +710,121 @@ for {set i 0} {$i < $band_count} {incr i} {
             }
         }
     }
+}
+
+# ----------------------------------------------------------------------------
+# Placement along the rows
+# ----------------------------------------------------------------------------
+
+# x offset of every part; rings are a device gap apart
+set offsets {}
+set right 0
+for {set i 0} {$i < $band_count} {incr i} {
+    set band [lindex $bands $i]
+    if {[dict get $band type] ne "row"} continue
+    set x [expr {$rule(margin) + 2*$rule(pin_out) + 100}]
+    set gap 0
+    foreach name [dict get $band members] {
+        # metal3 keeps 1.34 um from a MIM capacitor's plate
+        set cap [expr {[dict get $parts $name kind] eq "cap"}]
+        if {$cap} {set gap [expr {max($gap, $rule(cap_gap))}]}
+        incr x $gap
+        lassign [dict get $parts $name geometry ring] rx1 - rx2
+        dict set offsets $name [expr {$x - $rx1}]
+        set x [expr {$rx2 + $x - $rx1}]
+        set gap [expr {$cap ? $rule(cap_gap) : $rule(device_gap)}]
+    }
+    incr x $gap
+    set right [expr {max($right, $x)}]
+}
+
+# pins of a row, drawn for real only once the row has its height
+proc row_pins {i ytop} {
+    global bands parts offsets
+    set pins {}
+    foreach name [dict get [lindex $bands $i] members] {
+        set tx [dict get $offsets $name]
+        set ty [expr {$ytop - [lindex [dict get $parts $name geometry ring] 3]}]
+        foreach pin [draw_part $name $tx $ty] {
+            set j [channel_of $i [lindex $pin 0]]
+            lappend pins [linsert $pin 0 $j [expr {$i > $j ? "above" : "below"}]]
+        }
+    }
+    return $pins
+}
+
+set dry 1
+set all_pins {}
+for {set i 0} {$i < $band_count} {incr i} {
+    if {[dict get [lindex $bands $i] type] eq "row"} {lappend all_pins {*}[row_pins $i 0]}
+}
+set dry 0
+
+# ----------------------------------------------------------------------------
+# Tracks
+# ----------------------------------------------------------------------------
+
+# A pin from above must land on a higher track than a pin from below that it
+# would overlap. Where that goes round in a circle, one net takes two tracks,
+# the top one for its pins from above and the bottom one for those from below,
+# and its riser joins them.
+proc track_order {j} {
+    global bands all_pins rule
+    set nets [dict get [lindex $bands $j] nets]
+    set above {}; set below {}
+    foreach pin $all_pins {
+        lassign $pin k side net x
+        if {$k == $j} {lappend $side [list $net $x]}
+    }
+    set higher {}
+    foreach a $above {
+        foreach b $below {
+            if {[lindex $a 0] ne [lindex $b 0] && abs([lindex $a 1] - [lindex $b 1]) < $rule(track_pitch)} {
+                dict lappend higher [lindex $a 0] [lindex $b 0]
+            }
+        }
+    }
+    set order {}
+    set last {}
+    set left $nets
+    while {[llength $left]} {
+        set found ""
+        foreach net $left {
+            set blocked 0
+            if {[dict exists $higher $net]} {
+                foreach lower [dict get $higher $net] {
+                    if {$lower in $left} {set blocked 1}
+                }
+            }
+            if {!$blocked} {set found $net; break}
+        }
+        if {$found eq ""} {
+            set found [lindex $left 0]
+            lappend order $found#below
+            set last [linsert $last 0 $found#above]
+        } else {
+            lappend order $found
+        }
+        set left [lsearch -all -inline -not -exact $left $found]
+    }
+    return [concat $order $last]
+}
+
+set split {}
+set order {}
+for {set j 0} {$j < $band_count} {incr j} {
+    set band [lindex $bands $j]
+    if {[dict get $band type] ne "channel"} continue
+    dict set order $j [track_order $j]
+    foreach net [dict get $order $j] {
+        if {[regexp {^(.*)#} $net -> base]} {dict set split $base 1}
+    }
+}
+
+proc track_key {j side net} {
+    global order
+    if {"$net#$side" in [dict get $order $j]} {return $j,$net#$side}
+    return $j,$net
 }
 
 # ----------------------------------------------------------------------------
@@ -657,7 +839,7 @@ for {set i 0} {$i < $band_count} {incr i} {
             set y [expr {$y + 2*$rule(band_gap)}]
         }
         channel {
-            set count [llength [dict get $band nets]]
+            set count [llength [dict get $order $i]]
             dict set band y0 $y
             set y [expr {$y + 200 + max(0, $count - 1)*$rule(track_pitch)}]
             dict set band y1 $y
@@ -680,17 +862,24 @@ for {set i 0} {$i < $band_count} {incr i} {
 }
 set cell_top $y
 
+set tracks {}
+dict for {j names} $order {
+    set y [expr {[dict get [lindex $bands $j] y0] + 100}]
+    foreach net $names {
+        dict set tracks $j,$net $y
+        set y [expr {$y + $rule(track_pitch)}]
+    }
+}
+
 # ----------------------------------------------------------------------------
 # Place parts and draw their local wiring
 # ----------------------------------------------------------------------------
 
 set all_pins {}
 set rails {}
-set right 0
 for {set i 0} {$i < $band_count} {incr i} {
     set band [lindex $bands $i]
     if {[dict get $band type] ne "row"} continue
-    set x [expr {$rule(margin) + 2*$rule(pin_out)}]
     set ytop [dict get $band ytop]
     set wells {}
     set rail_box {}
@@ -698,22 +887,17 @@ for {set i 0} {$i < $band_count} {incr i} {
     foreach name [dict get $band members] {
         set part [dict get $parts $name]
         set g [dict get $part geometry]
-        lassign [dict get $g ring] rx1 ry1 rx2 ry2
-        set tx [expr {$x - $rx1}]
-        set ty [expr {$ytop - $ry2}]
+        set tx [dict get $offsets $name]
+        set ty [expr {$ytop - [lindex [dict get $g ring] 3]}]
 
-        # move the generated cell so that its ring's corner is at x, ytop
+        # move the generated cell by its offset
         lassign [dict get $part origin] ox oy
         lassign [dict get $g fixed] fx fy
-        set cell [cell_name $name]
-        select cell $cell
+        select cell [cell_name $name]
         lassign [box values] bx by
         move to [expr {$bx + $tx - ($ox - $fx)}] [expr {$by + $ty - ($oy - $fy)}]
         select clear
 
-        foreach pin [draw_part $name $tx $ty] {
-            lappend all_pins [linsert $pin 0 [channel_of $i [lindex $pin 0]]]
-        }
         set kind [dict get $part kind]
         if {$kind ne "cap"} {
             lappend rail_box [shift [dict get $g rail] $tx $ty]
@@ -722,9 +906,8 @@ for {set i 0} {$i < $band_count} {incr i} {
         if {$kind eq "pmos" || ($kind eq "res" && [lindex [dict get $part nets] end] ne "VSS")} {
             lappend wells [shift [dict get $g bbox] $tx $ty]
         }
-        set x [expr {$rx2 + $tx + $rule(device_gap)}]
     }
-    set right [expr {max($right, $x)}]
+    lappend all_pins {*}[row_pins $i $ytop]
     if {[llength $wells]} {
         lassign [bbox_union $wells] wx1 wy1 wx2 wy2
         paint_box nwell $wx1 $wy1 $wx2 $wy2
@@ -737,17 +920,18 @@ for {set i 0} {$i < $band_count} {incr i} {
 }
 
 # ----------------------------------------------------------------------------
-# Tracks, pins and risers
+# Risers
 # ----------------------------------------------------------------------------
 
-# nets found in more than one channel, or with a rail, get a riser
+# nets found in more than one channel, split in one, or with a rail
 set reach {}
 foreach pin $all_pins {
-    lassign $pin j net
+    lassign $pin j side net
     if {[dict exists $dedicated [dict get [lindex $bands $j] name]]} continue
     dict set reach $net $j 1
 }
 foreach rail $rails {dict set reach [lindex $rail 0] rail 1}
+
 proc riser_width {net} {
     global rule
     expr {$net in {VSS VDD VB} ? $rule(supply_w) : $rule(riser_w)}
@@ -756,7 +940,7 @@ proc riser_width {net} {
 set risers {}
 set rx [expr {$right + $rule(margin)}]
 foreach net [lsort [dict keys $reach]] {
-    if {[dict size [dict get $reach $net]] > 1 || $net in {VSS VDD VB}} {
+    if {[dict size [dict get $reach $net]] > 1 || [dict exists $split $net] || $net in {VSS VDD VB}} {
         set half [expr {[riser_width $net]/2}]
         dict set risers $net [expr {$rx + $half}]
         set rx [expr {$rx + 2*$half + $rule(riser_gap)}]
@@ -764,71 +948,38 @@ foreach net [lsort [dict keys $reach]] {
 }
 set cell_right [expr {$rx + $rule(margin)}]
 
-# Track order in each channel: a pin from above must land on a higher track
-# than a pin from below that it would overlap.
-proc track_order {j} {
-    global bands all_pins rule
-    set band [lindex $bands $j]
-    set nets [dict get $band nets]
-    set above {}; set below {}
-    foreach pin $all_pins {
-        lassign $pin k net x y
-        if {$k != $j} continue
-        if {[lindex $y 0] > [dict get $band y0]} {lappend above [list $net $x]} else {lappend below [list $net $x]}
-    }
-    set higher {}
-    foreach a $above {
-        foreach b $below {
-            if {[lindex $a 0] ne [lindex $b 0] && abs([lindex $a 1] - [lindex $b 1]) < $rule(track_pitch)} {
-                dict lappend higher [lindex $a 0] [lindex $b 0]
-            }
-        }
-    }
-    set order {}
-    set left $nets
-    while {[llength $left]} {
-        set found ""
-        foreach net $left {
-            set blocked 0
-            if {[dict exists $higher $net]} {
-                foreach lower [dict get $higher $net] {
-                    if {$lower in $left} {set blocked 1}
-                }
-            }
-            if {!$blocked} {set found $net; break}
-        }
-        if {$found eq ""} {error "channel [dict get $band name]: pins cross on nets $left"}
-        lappend order $found
-        set left [lsearch -all -inline -not -exact $left $found]
-    }
-    return $order
-}
+# ----------------------------------------------------------------------------
+# Pins and tracks
+# ----------------------------------------------------------------------------
 
-set tracks {}
-for {set j 0} {$j < $band_count} {incr j} {
-    set band [lindex $bands $j]
-    if {[dict get $band type] ne "channel"} continue
-    set y [expr {[dict get $band y0] + 100}]
-    foreach net [track_order $j] {
-        dict set tracks $j,$net $y
-        set y [expr {$y + $rule(track_pitch)}]
-    }
-}
-
-# pins
+# Two pins of one net that land close together share one via.
 set extent {}
+set landed {}
 foreach pin $all_pins {
-    lassign $pin j net x span from
-    set ty [dict get $tracks $j,$net]
-    set name [dict get [lindex $bands $j] name]
-    set special [dict exists $dedicated $name]
+    lassign $pin j side net x span from
+    set key [track_key $j $side $net]
+    set ty [dict get $tracks $key]
+    set special [dict exists $dedicated [dict get [lindex $bands $j] name]]
+    set near ""
+    if {[dict exists $landed $key]} {
+        foreach other [dict get $landed $key] {
+            if {abs($other - $x) < $rule(track_pitch)} {set near $other}
+        }
+    }
+    if {$near ne ""} {
+        paint_box m3 [expr {min($x,$near) - 42}] [expr {$ty - 42}] [expr {max($x,$near) + 42}] [expr {$ty + 42}]
+    }
     if {$from == 4} {
         lassign $span y1 y2
         set y [expr {$ty > $y2 ? $y2 : $y1}]
         vwire m4 $x $y $ty $rule(pin_w)
-        if {!$special} {
+        if {$special} {
+        } elseif {$near ne ""} {
+            via 3 $x $ty
+        } else {
             stack $x $ty 2 4
-            paint_box m3 [expr {$x - 42}] [expr {$ty - 62}] [expr {$x + 42}] [expr {$ty + 62}]
+            set reach [expr {$y > $ty ? 250 : -250}]
+            paint_box m3 [expr {$x - 42}] [expr {$ty - ($reach > 0 ? 42 : -42)}] [expr {$x + 42}] [expr {$ty + $reach}]
         }
     } else {
         # metal3 needs 0.24 um2, so a short pin grows back over its device
@@ -836,14 +987,16 @@ foreach pin $all_pins {
         if {$from == 2} {via 2 $x $y}
         set end [expr {$y > $ty ? max($y, $ty + 124) : min($y, $ty - 124)}]
         vwire m3 $x $end $ty $rule(pin_w)
-        if {$special} {via 3 $x $ty} else {via 2 $x $ty}
+        if {$near eq ""} {via [expr {$special ? 3 : 2}] $x $ty}
     }
-    dict lappend extent $j,$net $x
+    dict lappend landed $key $x
+    dict lappend extent $key $x
 }
 
-# tracks
+set riser_ends {}
 foreach key [dict keys $extent] {
-    lassign [split $key ,] j net
+    lassign [split $key ,] j track
+    set net [lindex [split $track #] 0]
     set xs [dict get $extent $key]
     set ty [dict get $tracks $key]
     set name [dict get [lindex $bands $j] name]
@@ -853,16 +1006,15 @@ foreach key [dict keys $extent] {
         hwire [lindex [dict get $dedicated $name] 1] $x1 $x2 $ty $rule(in_w)
         continue
     }
-    set width $rule(track_w)
     if {[dict exists $risers $net]} {
         set x2 [expr {[dict get $risers $net] + 40}]
         via 2 [dict get $risers $net] $ty
         dict lappend riser_ends $net $ty
     }
-    hwire m2 $x1 $x2 $ty $width
+    hwire m2 $x1 $x2 $ty $rule(track_w)
 }
 
-# rails
+# body rails
 foreach rail $rails {
     lassign $rail net x ay1 ay2
     set xr [dict get $risers $net]
@@ -872,7 +1024,6 @@ foreach rail $rails {
     dict lappend riser_ends $net $y
 }
 
-# risers
 dict for {net xr} $risers {
     set ys [dict get $riser_ends $net]
     set y1 [expr {[tcl::mathfunc::min {*}$ys] - 40}]
@@ -886,20 +1037,18 @@ dict for {net xr} $risers {
 
 foreach net $ports {
     if {[dict exists $risers $net]} {
-        set xr [dict get $risers $net]
+        set x [dict get $risers $net]
         set y [tcl::mathfunc::max {*}[dict get $riser_ends $net]]
-        box values [expr {$xr - 30}] [expr {$y - 30}] [expr {$xr + 30}] [expr {$y + 30}]
-        label $net c metal3
-        continue
+        set layer metal3
+    } else {
+        set key [lsearch -inline [dict keys $tracks] *,$net]
+        if {$key eq "" || ![dict exists $extent $key]} {error "port $net is not drawn"}
+        lassign [split $key ,] j
+        set layer metal2
+        if {[dict exists $dedicated [dict get [lindex $bands $j] name]]} {set layer metal4}
+        set x [tcl::mathfunc::min {*}[dict get $extent $key]]
+        set y [dict get $tracks $key]
     }
-    set key [lsearch -inline [dict keys $tracks] *,$net]
-    if {$key eq ""} {error "port $net is not drawn"}
-    lassign [split $key ,] j
-    set layer metal2
-    set name [dict get [lindex $bands $j] name]
-    if {[dict exists $dedicated $name]} {set layer metal4}
-    set x [tcl::mathfunc::min {*}[dict get $extent $key]]
-    set y [dict get $tracks $key]
     box values [expr {$x - 30}] [expr {$y - 30}] [expr {$x + 30}] [expr {$y + 30}]
     label $net c $layer
 }
@@ -908,6 +1057,11 @@ foreach net $ports {
 # Write
 # ----------------------------------------------------------------------------
 
+foreach band $bands {
+    if {[dict get $band type] eq "gap"} continue
+    puts [format "%-8s %-12s %8.2f %8.2f um" [dict get $band type] [dict get $band name] \
+        [expr {[dict get $band y0]/200.0}] [expr {[dict get $band y1]/200.0}]]
+}
 select top cell
 puts "frontend: [llength $part_order] generated parts, [expr {$cell_right/200.0}] x [expr {$cell_top/200.0}] um"
 writeall force

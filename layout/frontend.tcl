@@ -978,8 +978,8 @@ foreach pin $all_pins {
             via 3 $x $ty
         } else {
             stack $x $ty 2 4
-            set reach [expr {$y > $ty ? 250 : -250}]
-            paint_box m3 [expr {$x - 42}] [expr {$ty - ($reach > 0 ? 42 : -42)}] [expr {$x + 42}] [expr {$ty + $reach}]
+            set grow [expr {$y > $ty ? 124 : -124}]
+            paint_box m3 [expr {$x - 42}] [expr {$ty - ($grow > 0 ? 42 : -42)}] [expr {$x + 42}] [expr {$ty + $grow}]
         }
     } else {
         # metal3 needs 0.24 um2, so a short pin grows back over its device

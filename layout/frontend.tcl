@@ -42,51 +42,56 @@ array set rule {
 # ----------------------------------------------------------------------------
 
 # Bands from the bottom of the cell up, rows between channels. A row gives
-# the side a pin takes when both channels would do, the kind of device it
-# takes (with the body for pmos and resistors), and device patterns: names in
-# the flattened schematic, glob style. NAME:N splits a device into N equal
-# parts and dummy:NAME adds a shorted copy of one of NAME's parts. The
-# channel in_bar is kept for IN alone, on metal4.
+# the side a pin takes when both channels would do, the side of its gate
+# contacts, the kind of device it takes (with the body for pmos and
+# resistors), and device patterns: names in the flattened schematic, glob
+# style. NAME:N splits a device into N equal parts and dummy:NAME adds a
+# shorted copy of one of NAME's parts. The channel in_bar is kept for IN
+# alone, on metal4.
 set floorplan {
-    channel switch_ch   -     -         {}
-    row     switch      down  *         {XSW XSM XSD XCF}
-    channel in_bar      -     -         {}
-    row     pair        up    nmos      {dummy:XOTA/XNIN XOTA/XNIN:4 XOTA/XNREF:4 dummy:XOTA/XNIN}
-    channel pair_ch     -     -         {}
-    row     ota_n       down  *         {XOTA/XNKA XOTA/XNKB XOTA/XNT XOTA/XNCA XOTA/XNCB XOTA/XNA XOTA/XNB
-                                         XOTA/XRA XOTA/XRB XOTA/XNIFE XOTA/XNBP XOTA/XNBPC XOTA/XNBNC}
-    channel ota_ch      -     -         {}
-    row     ota_p       down  pmos:VDD  {XOTA/XPCA XOTA/XPCB XOTA/XPA XOTA/XPB XOTA/XPBP XOTA/XPBNC XOTA/XPBPC}
-    channel ota_res_ch  -     -         {}
-    row     ota_res     down  *         {XOTA/XRPA XOTA/XRPB XOTA/XRBP XOTA/XRBNC XOTA/XC*}
-    channel drv_ch      -     -         {}
-    row     drv_out_n   down  nmos      {XDRV/XMFC XDRV/XMFE XDRV/XMRC XDRV/XMRE XDRV/XMRF XDRV/XMRI XDRV/XGW/XNC
-                                         XDRV/XGW/XND XDRV/XDPC XDRV/XDPD XDRV/XMKP XDRV/XSKP}
-    channel drv_out_ch  -     -         {}
-    row     drv_vb      down  pmos:VB   {XDRV/XMPU XDRV/XMFD XDRV/XMPS XDRV/XGW/* XDRV/XDP* XDRV/XSDC
-                                         XDRV/*/XRG XDRV/*/XRGB XDRV/XPHR XDRV/XPLR XDRV/XPRB XDRV/XPI*}
-    channel drv_vb_ch   -     -         {}
-    row     drv_cap     down  cap       {XDRV/XCRMP XDRV/*/XCG XDRV/*/XCGB XDRV/XCSV XDRV/XCS* XDRV/XC*}
-    channel drv_cap_ch  -     -         {}
-    row     drv_p       down  pmos:VDD  {XDRV/X* XDRV/*/X*}
-    channel drv_p_ch    -     -         {}
-    row     drv_n       up    nmos      {XDRV/XK* XDRV/XL* XDRV/XD* XDRV/XW* XDRV/XP* XDRV/XS* XDRV/XI*
-                                         XDRV/*/X*}
-    channel drv_n_ch    -     -         {}
-    row     drv_bias    down  nmos      {XDRV/XMRL:2 XDRV/X*}
-    channel pump_ch     -     -         {}
-    row     pump_n      up    nmos      {XPMP/X*}
-    channel pump_n_ch   -     -         {}
-    row     pump_p      down  pmos:VDD  {XPMP/X*}
-    channel pump_p_ch   -     -         {}
-    row     pump_vb     down  pmos:VB   {XPMP/X*}
-    channel pump_vb_ch  -     -         {}
-    row     pump_cap    down  cap       {XPMP/X*}
-    channel pump_cap_ch -     -         {}
+    channel switch_ch   -     -       -         {}
+    row     switch      down  bottom  *         {XSW XSM XSD XCF}
+    channel in_bar      -     -       -         {}
+    row     pair        up    bottom  nmos      {dummy:XOTA/XNIN XOTA/XNIN:8 XOTA/XNREF:8 dummy:XOTA/XNIN}
+    channel pair_ch     -     -       -         {}
+    row     ota_n       down  top     *         {XOTA/XNKA XOTA/XNKB XOTA/XNT XOTA/XNCA XOTA/XNCB XOTA/XNA
+                                                 XOTA/XNB XOTA/XRA XOTA/XRB XOTA/XNIFE XOTA/XNBP XOTA/XNBPC
+                                                 XOTA/XNBNC}
+    channel ota_ch      -     -       -         {}
+    row     ota_p       down  top     pmos:VDD  {XOTA/XPCA XOTA/XPCB XOTA/XPA XOTA/XPB XOTA/XPBP XOTA/XPBNC
+                                                 XOTA/XPBPC}
+    channel ota_res_ch  -     -       -         {}
+    row     ota_res     down  top     *         {XOTA/XRPA XOTA/XRPB XOTA/XRBP XOTA/XRBNC XOTA/XC*}
+    channel drv_ch      -     -       -         {}
+    row     drv_out_n   down  top     nmos      {XDRV/XMFC XDRV/XMFE XDRV/XMRC XDRV/XMRE XDRV/XMRF XDRV/XMRI
+                                                 XDRV/XGW/XNC XDRV/XGW/XND XDRV/XDPC XDRV/XDPD XDRV/XMKP
+                                                 XDRV/XSKP}
+    channel drv_out_ch  -     -       -         {}
+    row     drv_vb      down  top     pmos:VB   {XDRV/XMPU XDRV/XMFD XDRV/XMPS XDRV/XGW/* XDRV/XDP* XDRV/XSDC
+                                                 XDRV/*/XRG XDRV/*/XRGB XDRV/XPHR XDRV/XPLR XDRV/XPRB
+                                                 XDRV/XPI*}
+    channel drv_vb_ch   -     -       -         {}
+    row     drv_cap     down  top     cap       {XDRV/XCRMP XDRV/*/XCG XDRV/*/XCGB XDRV/XCSV XDRV/XCS* XDRV/XC*}
+    channel drv_cap_ch  -     -       -         {}
+    row     drv_p       down  top     pmos:VDD  {XDRV/X* XDRV/*/X*}
+    channel drv_p_ch    -     -       -         {}
+    row     drv_n       up    top     nmos      {XDRV/XK* XDRV/XL* XDRV/XD* XDRV/XW* XDRV/XP* XDRV/XS*
+                                                 XDRV/XI* XDRV/*/X*}
+    channel drv_n_ch    -     -       -         {}
+    row     drv_bias    down  top     nmos      {XDRV/XMRL:2 XDRV/X*}
+    channel pump_ch     -     -       -         {}
+    row     pump_n      up    top     nmos      {XPMP/X*}
+    channel pump_n_ch   -     -       -         {}
+    row     pump_p      down  top     pmos:VDD  {XPMP/X*}
+    channel pump_p_ch   -     -       -         {}
+    row     pump_vb     down  top     pmos:VB   {XPMP/X*}
+    channel pump_vb_ch  -     -       -         {}
+    row     pump_cap    down  top     cap       {XPMP/X*}
+    channel pump_cap_ch -     -       -         {}
 }
 
 # order of the input pair halves along the row (A = XNIN, B = XNREF)
-set centroid {A B B A A B B A}
+set centroid {A B B A A B B A A B B A A B B A}
 
 # ----------------------------------------------------------------------------
 # Schematic
@@ -289,11 +294,20 @@ proc device_geometry {kind file} {
     }
     dict set g ring [bbox_union [layer_rects $layers {locali}]]
     lassign [dict get $g ring] rx1 ry1 rx2 ry2
+
+    # the ring's contacted side, wide and low, at its top or bottom
+    set inner {}
+    foreach r $metal1 {
+        lassign $r a b c d
+        if {$c - $a > ($rx2 - $rx1)/2 && $d - $b < 100 && ($b > $ry2 - 80 || $d < $ry1 + 80)} {
+            dict set g rail $r
+        } else {
+            lappend inner $r
+        }
+    }
+    set metal1 $inner
     if {$kind eq "res"} {
-        set ends [lsort -integer -index 1 [lmap r $metal1 {
-            if {[lindex $r 1] > $ry2 - 80} continue; set r}]]
-        dict set g ends $ends
-        dict set g rail [lindex [lsort -integer -index 1 $metal1] end]
+        dict set g ends [lsort -integer -index 1 $metal1]
         return $g
     }
     lassign [bbox_union [layer_rects $layers {ndiff pdiff ndiffc pdiffc}]] dx1 dy1 dx2 dy2
@@ -301,9 +315,7 @@ proc device_geometry {kind file} {
     foreach r $metal1 {
         lassign $r a b c d
         set ym [expr {($b+$d)/2}]
-        if {$b > $ry2 - 80} {
-            dict set g rail $r
-        } elseif {$ym > $dy1 && $ym < $dy2} {
+        if {$ym > $dy1 && $ym < $dy2} {
             lappend strips $r
         } elseif {$ym >= $dy2} {
             lappend top $r
@@ -336,7 +348,7 @@ proc kind_of {model} {
 
 # Splits the schematic's devices into generated parts: part name, device,
 # generator parameters and nets.
-proc make_part {name device count dummy} {
+proc make_part {name device count dummy gates} {
     global parts part_order
     set model [dict get $device model]
     set nets [dict get $device nets]
@@ -351,7 +363,8 @@ proc make_part {name device count dummy} {
             set w [dict get $params w]
             set suffix [string map {. p} [format %.2f $w]]
             set generator sky130::${model}_$suffix
-            set gen [list w $w l [dict get $params l] guard 1 viagt 100]
+            set gen [list w $w l [dict get $params l] guard 1]
+            lappend gen [expr {$gates eq "top" ? "viagt" : "viagb"}] 100
             if {[lindex $nets 2] ne "VSS"} {lappend gen n_guard 1}
         }
         default {
@@ -362,12 +375,18 @@ proc make_part {name device count dummy} {
             set l [dict get $params l]
             if {$fingers % $count} {error "$name: $fingers fingers in $count parts"}
             set nf [expr {$fingers/$count}]
-            set gen [list w [format %.3f $width] l $l nf $nf guard 1 viagt 100]
-            if {$nf == 1 || $l >= 0.26} {lappend gen topc 1 botc 0}
+            set gen [list w [format %.3f $width] l $l nf $nf guard 1]
+            if {$gates eq "top"} {
+                lappend gen viagt 100
+                if {$nf == 1 || $l >= 0.26} {lappend gen topc 1 botc 0}
+            } else {
+                lappend gen viagb 100
+                if {$nf == 1 || $l >= 0.26} {lappend gen topc 0 botc 1}
+            }
             if {$dummy} {set nets [lrepeat 4 VSS]}
         }
     }
-    dict set parts $name [dict create kind $kind generator $generator gen $gen nets $nets]
+    dict set parts $name [dict create kind $kind generator $generator gen $gen nets $nets gates $gates]
     lappend part_order $name
 }
 
@@ -388,13 +407,13 @@ proc group_of {device} {
     return $kind
 }
 
-proc expand_pattern {pattern filter} {
+proc expand_pattern {pattern filter gates} {
     global devices placed
     if {[regexp {^dummy:(.*)} $pattern -> base]} {
         set index 0
         while {[dict exists $::parts dummy$index/$base]} {incr index}
         set name dummy$index/$base
-        make_part $name [dict get $devices $base] [dummy_split $base] 1
+        make_part $name [dict get $devices $base] [dummy_split $base] 1 $gates
         return [list $name]
     }
     set count 1
@@ -406,11 +425,11 @@ proc expand_pattern {pattern filter} {
         if {![string match $filter [group_of $device]]} continue
         lappend placed $name
         if {$count == 1} {
-            make_part $name $device 1 0
+            make_part $name $device 1 0 $gates
             lappend names $name
         } else {
             for {set i 0} {$i < $count} {incr i} {
-                make_part $name:$i $device $count 0
+                make_part $name:$i $device $count 0 $gates
                 lappend names $name:$i
             }
         }
@@ -420,7 +439,7 @@ proc expand_pattern {pattern filter} {
 
 proc dummy_split {base} {
     global floorplan
-    foreach {type name side filter patterns} $floorplan {
+    foreach {type name side gates filter patterns} $floorplan {
         foreach pattern $patterns {
             if {[regexp {^(.*):(\d+)$} $pattern -> device count] && $device eq $base} {return $count}
         }
@@ -428,10 +447,10 @@ proc dummy_split {base} {
     return 1
 }
 
-foreach {type name side filter patterns} $floorplan {
+foreach {type name side gates filter patterns} $floorplan {
     set members {}
-    foreach pattern $patterns {lappend members {*}[expand_pattern $pattern $filter]}
-    lappend bands [dict create type $type name $name side $side members $members]
+    foreach pattern $patterns {lappend members {*}[expand_pattern $pattern $filter $gates]}
+    lappend bands [dict create type $type name $name side $side gates $gates members $members]
 }
 
 # the input pair in its common-centroid order
@@ -459,12 +478,11 @@ dict for {group names} $spare {
     set members {}
     foreach name $names {
         lappend placed $name
-        make_part $name [dict get $devices $name] 1 0
+        make_part $name [dict get $devices $name] 1 0 top
         lappend members $name
     }
-    lappend bands [dict create type gap name {} side {} members {}]
-    lappend bands [dict create type channel name spare_${group}_ch side {} members {}]
-    lappend bands [dict create type row name spare_$group side down members $members]
+    lappend bands [dict create type channel name spare_${group}_ch side - gates - members {}]
+    lappend bands [dict create type row name spare_$group side down gates top members $members]
 }
 
 # ----------------------------------------------------------------------------
@@ -492,13 +510,16 @@ foreach name $part_order {
 # Local wiring of one part, and the pins it leaves
 # ----------------------------------------------------------------------------
 
-# A pin is {net x y from}: a metal3 wire starts at x y, over a via stack from
-# metal "from" (4 for a capacitor plate, which stays on metal4).
+# A pin is {net x ys from}: a metal3 wire starts at one of the heights ys,
+# the one nearer its track, over a via stack from metal "from" (4 for a
+# capacitor plate, whose pin stays on metal4). Rows with their gates at the
+# bottom are drawn as the mirror image of the others.
 proc draw_part {name tx ty} {
     global parts rule
     set part [dict get $parts $name]
     set g [dict get $part geometry]
     set nets [dict get $part nets]
+    set up [expr {[dict get $part gates] eq "bottom"}]
     lassign [shift [dict get $g ring] $tx $ty] rx1 ry1 rx2 ry2
     set gx [expr {$rx1 - $rule(pin_out)}]
     set sx [expr {$rx2 + $rule(pin_out)}]
@@ -528,24 +549,24 @@ proc draw_part {name tx ty} {
             set bottom [lmap r [dict get $g bottom] {shift $r $tx $ty}]
 
             # gate bars, joined at the left
-            lassign [lindex $top 0] - py1 - py2
-            set ytop [expr {($py1+$py2)/2}]
-            paint_box m1 [expr {$gx - 36}] $py1 [lindex $top end 2] $py2
-            via 1 $gx $ytop
-            if {[llength $bottom]} {
-                lassign [lindex $bottom 0] - py1 - py2
-                set ybottom [expr {($py1+$py2)/2}]
-                paint_box m1 [expr {$gx - 36}] $py1 [lindex $bottom end 2] $py2
-                via 1 $gx $ybottom
-                vwire m2 $gx $ybottom $ytop 52
+            set ygates {}
+            foreach row [list $top $bottom] {
+                if {![llength $row]} continue
+                lassign [lindex $row 0] - py1 - py2
+                set y [expr {($py1+$py2)/2}]
+                paint_box m1 [expr {$gx - 36}] $py1 [lindex $row end 2] $py2
+                via 1 $gx $y
+                lappend ygates $y
             }
-            lappend pins [list $gate $gx $ytop 2]
+            if {[llength $ygates] > 1} {vwire m2 $gx {*}$ygates 52}
+            lappend pins [list $gate $gx $ygates 2]
+            set both [expr {[llength $top] && [llength $bottom]}]
 
             # Narrow fingers with gate contacts at both ends leave room for
             # one strap over the diffusion only. That suits a diode: each
             # drain joins the gate contacts beside it in metal1.
             lassign [lindex $strips 0] - sy1 - sy2
-            if {[llength $bottom] && $sy2 - $sy1 < 240} {
+            if {$both && $sy2 - $sy1 < 240} {
                 if {$drain ne $gate} {error "$name: narrow fingers with both gate rows need drain = gate"}
                 set ys [expr {($sy1+$sy2)/2}]
                 set xs {}
@@ -575,14 +596,16 @@ proc draw_part {name tx ty} {
                 return $pins
             }
 
-            # Drains on even strips, sources on odd ones. Without bottom
-            # gate contacts the strips run down out of the ring; with them
-            # the straps cross the fingers.
-            if {[llength $bottom]} {
-                lassign [lindex $strips 0] - sy1 - sy2
+            # Drains on even strips, sources on odd ones. With gate contacts
+            # on one side the strips run out of the ring on the other; with
+            # both, the straps cross the fingers.
+            if {$both} {
                 set quarter [expr {($sy2 - $sy1)/4}]
                 set yd [expr {$sy2 - $quarter}]
                 set ys [expr {$sy1 + $quarter}]
+            } elseif {$up} {
+                set yd [expr {$ry2 + 90}]
+                set ys [expr {$yd + 140}]
             } else {
                 set yd [expr {$ry1 - 90}]
                 set ys [expr {$yd - 140}]
@@ -593,6 +616,7 @@ proc draw_part {name tx ty} {
                 set xc [expr {($x1+$x2)/2}]
                 set y [expr {$index % 2 ? $ys : $yd}]
                 if {$y < $y1} {paint_box m1 $x1 $y $x2 $y2}
+                if {$y > $y2} {paint_box m1 $x1 $y1 $x2 $y}
                 via 1 $xc $y
                 if {$index % 2} {lappend xs $xc} else {lappend xd $xc}
             }
@@ -607,18 +631,30 @@ proc draw_part {name tx ty} {
     return $pins
 }
 
-# How far a part reaches above and below the top of its ring, cell units.
+# The reference height of a part: the top of its ring, or the bottom in a
+# row with the gates at the bottom.
+proc part_reference {name} {
+    global parts
+    lassign [dict get $parts $name geometry ring] - ry1 - ry2
+    expr {[dict get $parts $name gates] eq "bottom" ? $ry1 : $ry2}
+}
+
+# How far a part reaches above and below its reference height.
 proc part_extent {name} {
     global parts
     set part [dict get $parts $name]
     set g [dict get $part geometry]
     lassign [dict get $g ring] - ry1 - ry2
     lassign [dict get $g bbox] - by1 - by2
-    set low $by1
-    if {[dict get $part kind] in {nmos pmos} && ![llength [dict get $g bottom]]} {
-        set low [expr {min($low, $ry1 - 90 - 140 - 40)}]
+    set escape [expr {[dict get $part kind] in {nmos pmos}
+        && !([llength [dict get $g top]] && [llength [dict get $g bottom]])}]
+    if {$escape && [dict get $part gates] eq "bottom"} {
+        set by2 [expr {max($by2, $ry2 + 90 + 140 + 40)}]
+    } elseif {$escape} {
+        set by1 [expr {min($by1, $ry1 - 90 - 140 - 40)}]
     }
-    return [list [expr {$by2 - $ry2}] [expr {$ry2 - $low}]]
+    set reference [part_reference $name]
+    return [list [expr {$by2 - $reference}] [expr {$reference - $by1}]]
 }
 
 # ----------------------------------------------------------------------------
@@ -739,12 +775,12 @@ for {set i 0} {$i < $band_count} {incr i} {
 }
 
 # pins of a row, drawn for real only once the row has its height
-proc row_pins {i ytop} {
+proc row_pins {i yref} {
     global bands parts offsets
     set pins {}
     foreach name [dict get [lindex $bands $i] members] {
         set tx [dict get $offsets $name]
-        set ty [expr {$ytop - [lindex [dict get $parts $name geometry ring] 3]}]
+        set ty [expr {$yref - [part_reference $name]}]
         foreach pin [draw_part $name $tx $ty] {
             set j [channel_of $i [lindex $pin 0]]
             lappend pins [linsert $pin 0 $j [expr {$i > $j ? "above" : "below"}]]
@@ -853,7 +889,7 @@ for {set i 0} {$i < $band_count} {incr i} {
             }
             set y [expr {$y + $rule(band_gap)}]
             dict set band y0 $y
-            dict set band ytop [expr {$y + $below}]
+            dict set band yref [expr {$y + $below}]
             set y [expr {$y + $below + $above + $rule(band_gap)}]
             dict set band y1 $y
         }
@@ -880,7 +916,7 @@ set rails {}
 for {set i 0} {$i < $band_count} {incr i} {
     set band [lindex $bands $i]
     if {[dict get $band type] ne "row"} continue
-    set ytop [dict get $band ytop]
+    set yref [dict get $band yref]
     set wells {}
     set rail_box {}
     set body {}
@@ -888,7 +924,7 @@ for {set i 0} {$i < $band_count} {incr i} {
         set part [dict get $parts $name]
         set g [dict get $part geometry]
         set tx [dict get $offsets $name]
-        set ty [expr {$ytop - [lindex [dict get $g ring] 3]}]
+        set ty [expr {$yref - [part_reference $name]}]
 
         # move the generated cell by its offset
         lassign [dict get $part origin] ox oy
@@ -907,7 +943,7 @@ for {set i 0} {$i < $band_count} {incr i} {
             lappend wells [shift [dict get $g bbox] $tx $ty]
         }
     }
-    lappend all_pins {*}[row_pins $i $ytop]
+    lappend all_pins {*}[row_pins $i $yref]
     if {[llength $wells]} {
         lassign [bbox_union $wells] wx1 wy1 wx2 wy2
         paint_box nwell $wx1 $wy1 $wx2 $wy2
@@ -983,13 +1019,13 @@ foreach pin $all_pins {
         }
     } else {
         # metal3 needs 0.24 um2, so a short pin grows back over its device
-        set y $span
+        set y [lindex [lsort -integer -index 1 [lmap y $span {list $y [expr {abs($y - $ty)}]}]] 0 0]
         if {$from == 2} {via 2 $x $y}
         set end [expr {$y > $ty ? max($y, $ty + 124) : min($y, $ty - 124)}]
         vwire m3 $x $end $ty $rule(pin_w)
         if {$near eq ""} {via [expr {$special ? 3 : 2}] $x $ty}
     }
-    dict lappend landed $key $x
+    if {!($special && $from == 4)} {dict lappend landed $key $x}
     dict lappend extent $key $x
 }
 

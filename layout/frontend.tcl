@@ -28,10 +28,12 @@ array set rule {
     track_w      60
     track_pitch  140
     supply_w     160
-    riser_w      60
     riser_gap    100
     device_gap   280
     cap_gap      420
+    cap_clear    300
+    feed_pitch   160
+    lane         800
     band_gap     300
     margin       200
     in_w         80
@@ -49,6 +51,47 @@ array set rule {
 # shorted copy of one of NAME's parts. The channel in_bar is kept for IN
 # alone, on metal4.
 set floorplan {
+    channel pump_cap_ch -     -       -         {}
+    row     pump_cap    up    top     cap       {XPMP/XCRES XPMP/XCP1 XPMP/XCP2 XPMP/XCG XPMP/XCV}
+    channel pump_vb_ch  -     -       -         {}
+    row     pump_vb     up    top     pmos:VB   {XPMP/XTA XPMP/XTB XPMP/XCL}
+    channel pump_n_ch   -     -       -         {}
+    row     pump_n      up    top     nmos      {XPMP/XK1N XPMP/XK2N XPMP/XK3N XPMP/XNA XPMP/XNB XPMP/XDC
+                                                 XPMP/XBN XPMP/XGN1 XPMP/XGN2 XPMP/XVN}
+    channel pump_p_ch   -     -       -         {}
+    row     pump_p      up    top     pmos:VDD  {XPMP/XK1P XPMP/XK2P XPMP/XK3P XPMP/XBP XPMP/XGP XPMP/XVP}
+    channel drv_p_ch    -     -       -         {}
+    row     drv_p       up    top     pmos:VDD  {XDRV/XI1P XDRV/XI2P XDRV/XS1P XDRV/XI3P XDRV/XS3P XDRV/XI6P
+                                                 XDRV/XS2P XDRV/XSTP XDRV/XSHS/XINP XDRV/XSHS/XDLP XDRV/XWAP
+                                                 XDRV/XWBP XDRV/XWCP XDRV/XWDP XDRV/XGW/XSH/XINP XDRV/XGW/XSH/XDLP
+                                                 XDRV/XPAP XDRV/XPBP XDRV/XPCP XDRV/XSH/XINP XDRV/XSH/XDLP
+                                                 XDRV/XK1P XDRV/XK2P XDRV/XKAP XDRV/XKBP XDRV/XL1P XDRV/XL2P
+                                                 XDRV/XL3P XDRV/XL4P XDRV/XDAP XDRV/XDBP XDRV/XSHD/XINP
+                                                 XDRV/XSHD/XDLP XDRV/XPREF XDRV/XPVM XDRV/XPVO}
+    channel drv_n_ch    -     -       -         {}
+    row     drv_n       down  top     *         {XDRV/XI1N XDRV/XI2N XDRV/XS1N XDRV/XS1I XDRV/XCS1 XDRV/XI3N
+                                                 XDRV/XS3N XDRV/XS3I XDRV/XCS3 XDRV/XI6N XDRV/XS2N XDRV/XS2I
+                                                 XDRV/XCS2 XDRV/XSTN XDRV/XSHS/XINN XDRV/XSHS/XDLN XDRV/XSKP
+                                                 XDRV/XWAN XDRV/XWBN XDRV/XWCN XDRV/XWDN XDRV/XGW/XSH/XINN
+                                                 XDRV/XGW/XSH/XDLN XDRV/XPAN XDRV/XPBN XDRV/XPCN XDRV/XSH/XINN
+                                                 XDRV/XSH/XDLN XDRV/XMKP XDRV/XK1N XDRV/XK2N XDRV/XKAN XDRV/XKBN
+                                                 XDRV/XL1N XDRV/XL2N XDRV/XL3N XDRV/XL4N XDRV/XDAN XDRV/XDBN
+                                                 XDRV/XSHD/XINN XDRV/XSHD/XDLN}
+    channel drv_cap_ch  -     -       -         {}
+    row     drv_cap     up    top     cap       {XDRV/XSHS/XCG XDRV/XSHS/XCGB XDRV/XCSV XDRV/XGW/XSH/XCG
+                                                 XDRV/XGW/XSH/XCGB XDRV/XSH/XCG XDRV/XSH/XCGB XDRV/XSHD/XCG
+                                                 XDRV/XSHD/XCGB XDRV/XCHG XDRV/XCLG XDRV/XCVR}
+    channel drv_out_ch  -     -       -         {}
+    row     drv_out     up    top     nmos      {XDRV/XGW/XNC XDRV/XGW/XND XDRV/XMFC XDRV/XMFE XDRV/XMRC XDRV/XMRE
+                                                 XDRV/XMRF XDRV/XMRI XDRV/XDPC XDRV/XDPD XDRV/XNREF XDRV/XNRB
+                                                 XDRV/XNRBC XDRV/XNIH XDRV/XNIL XDRV/XNVT XDRV/XNVP XDRV/XNVN
+                                                 XDRV/XNVC XDRV/XMRH XDRV/XMRL:2}
+    channel drv_vb_ch   -     -       -         {}
+    row     drv_vb      up    top     *         {XDRV/XMPU XDRV/XMFD XDRV/XMPS XDRV/XCRMP XDRV/XGW/XPU XDRV/XGW/XPC
+                                                 XDRV/XDPU XDRV/XDPK XDRV/XSHS/XRG XDRV/XSHS/XRGB XDRV/XSDC
+                                                 XDRV/XGW/XSH/XRG XDRV/XGW/XSH/XRGB XDRV/XSH/XRG XDRV/XSH/XRGB
+                                                 XDRV/XSHD/XRG XDRV/XSHD/XRGB XDRV/XPRB XDRV/XPIH XDRV/XPIL
+                                                 XDRV/XPHR XDRV/XPLR}
     channel switch_ch   -     -       -         {}
     row     switch      down  bottom  *         {XSW XSM XSD XCF}
     channel in_bar      -     -       -         {}
@@ -62,32 +105,7 @@ set floorplan {
                                                  XOTA/XPBPC}
     channel ota_res_ch  -     -       -         {}
     row     ota_res     down  top     *         {XOTA/XRPA XOTA/XRPB XOTA/XRBP XOTA/XRBNC XOTA/XC*}
-    channel drv_ch      -     -       -         {}
-    row     drv_out_n   down  top     nmos      {XDRV/XMFC XDRV/XMFE XDRV/XMRC XDRV/XMRE XDRV/XMRF XDRV/XMRI
-                                                 XDRV/XGW/XNC XDRV/XGW/XND XDRV/XDPC XDRV/XDPD XDRV/XMKP
-                                                 XDRV/XSKP}
-    channel drv_out_ch  -     -       -         {}
-    row     drv_vb      down  top     pmos:VB   {XDRV/XMPU XDRV/XMFD XDRV/XMPS XDRV/XGW/* XDRV/XDP* XDRV/XSDC
-                                                 XDRV/*/XRG XDRV/*/XRGB XDRV/XPHR XDRV/XPLR XDRV/XPRB
-                                                 XDRV/XPI*}
-    channel drv_vb_ch   -     -       -         {}
-    row     drv_cap     down  top     cap       {XDRV/XCRMP XDRV/*/XCG XDRV/*/XCGB XDRV/XCSV XDRV/XCS* XDRV/XC*}
-    channel drv_cap_ch  -     -       -         {}
-    row     drv_p       down  top     pmos:VDD  {XDRV/X* XDRV/*/X*}
-    channel drv_p_ch    -     -       -         {}
-    row     drv_n       up    top     nmos      {XDRV/XK* XDRV/XL* XDRV/XD* XDRV/XW* XDRV/XP* XDRV/XS*
-                                                 XDRV/XI* XDRV/*/X*}
-    channel drv_n_ch    -     -       -         {}
-    row     drv_bias    down  top     nmos      {XDRV/XMRL:2 XDRV/X*}
-    channel pump_ch     -     -       -         {}
-    row     pump_n      up    top     nmos      {XPMP/X*}
-    channel pump_n_ch   -     -       -         {}
-    row     pump_p      down  top     pmos:VDD  {XPMP/X*}
-    channel pump_p_ch   -     -       -         {}
-    row     pump_vb     down  top     pmos:VB   {XPMP/X*}
-    channel pump_vb_ch  -     -       -         {}
-    row     pump_cap    down  top     cap       {XPMP/X*}
-    channel pump_cap_ch -     -       -         {}
+    channel ota_top_ch  -     -       -         {}
 }
 
 # order of the input pair halves along the row (A = XNIN, B = XNREF)
@@ -758,7 +776,7 @@ set right 0
 for {set i 0} {$i < $band_count} {incr i} {
     set band [lindex $bands $i]
     if {[dict get $band type] ne "row"} continue
-    set x [expr {$rule(margin) + 2*$rule(pin_out) + 100}]
+    set x [expr {$rule(margin) + $rule(lane) + 2*$rule(pin_out) + 100}]
     set gap 0
     foreach name [dict get $band members] {
         # metal3 keeps 1.34 um from a MIM capacitor's plate
@@ -795,6 +813,94 @@ for {set i 0} {$i < $band_count} {incr i} {
     if {[dict get [lindex $bands $i] type] eq "row"} {lappend all_pins {*}[row_pins $i 0]}
 }
 set dry 0
+
+# ----------------------------------------------------------------------------
+# Feedthroughs
+# ----------------------------------------------------------------------------
+
+# A net other than a supply that reaches several channels crosses the rows
+# between them on metal3, at the free place nearest the middle of its pins.
+set supplies {VSS VDD VB}
+set spans {}
+foreach pin $all_pins {
+    lassign $pin j side net x
+    if {$net in $supplies || [dict exists $dedicated [dict get [lindex $bands $j] name]]} continue
+    dict lappend spans $net $j
+    dict lappend centres $net $x
+}
+
+# places taken in each row: its pins, and the plates of its capacitors
+set taken {}
+foreach pin $all_pins {
+    lassign $pin j side net x
+    dict lappend taken [expr {$side eq "above" ? $j + 1 : $j - 1}] [list $x $x $rule(track_pitch)]
+}
+for {set i 0} {$i < $band_count} {incr i} {
+    set band [lindex $bands $i]
+    if {[dict get $band type] ne "row"} continue
+    foreach name [dict get $band members] {
+        if {[dict get $parts $name kind] ne "cap"} continue
+        lassign [shift [dict get $parts $name geometry ring] [dict get $offsets $name] 0] x1 - x2
+        dict lappend taken $i [list $x1 $x2 $rule(cap_clear)]
+    }
+}
+
+proc free_place {rows want} {
+    global taken rule
+    set places {}
+    foreach i $rows {
+        if {[dict exists $taken $i]} {lappend places {*}[dict get $taken $i]}
+    }
+    for {set step 0} {$step < 4000} {incr step} {
+        set x [expr {$want + ($step % 2 ? 1 : -1)*($step/2)*20}]
+        if {$x < $rule(margin)} continue
+        set clear 1
+        foreach place $places {
+            lassign $place x1 x2 keep
+            if {$x > $x1 - $keep && $x < $x2 + $keep} {set clear 0; break}
+        }
+        if {$clear} {
+            foreach i $rows {dict lappend taken $i [list $x $x $rule(feed_pitch)]}
+            return $x
+        }
+    }
+    error "rows $rows have no room for a feedthrough near $want"
+}
+
+proc add_net {j net} {
+    global bands
+    set band [lindex $bands $j]
+    if {$net ni [dict get $band nets]} {
+        dict lappend band nets $net
+        lset bands $j $band
+    }
+}
+
+# A channel kept for one net is crossed straight, in the lane left of the
+# rows, from the row below it to the row above.
+set feeds {}
+dict for {net channels} $spans {
+    set channels [lsort -integer -unique $channels]
+    if {[llength $channels] < 2} continue
+    set xs [lsort -integer [dict get $centres $net]]
+    set want [lindex $xs [expr {[llength $xs]/2}]]
+    set i [expr {[lindex $channels 0] + 1}]
+    while {$i < [lindex $channels end]} {
+        set next [expr {$i + 2}]
+        if {[dict exists $dedicated [dict get [lindex $bands [expr {$i + 1}]] name]]} {
+            set x [free_place [list $i $next] $rule(margin)]
+            set next [expr {$i + 4}]
+        } else {
+            set x [free_place $i $want]
+        }
+        lappend feeds [list $i [expr {$next - 2}] $net $x]
+        lappend all_pins [list [expr {$i - 1}] above $net $x]
+        lappend all_pins [list [expr {$next - 1}] below $net $x]
+        add_net [expr {$i - 1}] $net
+        add_net [expr {$next - 1}] $net
+        set i $next
+    }
+}
 
 # ----------------------------------------------------------------------------
 # Tracks
@@ -907,6 +1013,46 @@ dict for {j names} $order {
     }
 }
 
+# The two tracks of a split net meet on metal3 where no other pin crosses
+# between them, near the net's own pins.
+proc join_place {j net} {
+    global all_pins tracks rule joins
+    set low [dict get $tracks $j,$net#below]
+    set high [dict get $tracks $j,$net#above]
+    set xs {}
+    set blocks {}
+    foreach pin $all_pins {
+        lassign $pin k side other x
+        if {$k != $j} continue
+        if {$other eq $net} {lappend xs $x; lappend blocks $x; continue}
+        set y [dict get $tracks [track_key $j $side $other]]
+        if {($side eq "above" && $y < $high) || ($side eq "below" && $y > $low)} {lappend blocks $x}
+    }
+    dict for {key x} $joins {
+        if {[string match $j,* $key]} {lappend blocks $x}
+    }
+    set want [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs])/2}]
+    for {set step 0} {$step < 8000} {incr step} {
+        set x [expr {$want + ($step % 2 ? 1 : -1)*($step/2)*20}]
+        if {$x < $rule(margin)} continue
+        set clear 1
+        foreach block $blocks {
+            if {abs($block - $x) < $rule(feed_pitch)} {set clear 0; break}
+        }
+        if {$clear} {return $x}
+    }
+    error "channel $j has no room to join the tracks of $net"
+}
+
+set joins {}
+dict for {j names} $order {
+    foreach net $names {
+        if {[regexp {^(.*)#below$} $net -> base] && $base ni $supplies} {
+            dict set joins $j,$base [join_place $j $base]
+        }
+    }
+}
+
 # ----------------------------------------------------------------------------
 # Place parts and draw their local wiring
 # ----------------------------------------------------------------------------
@@ -955,32 +1101,28 @@ for {set i 0} {$i < $band_count} {incr i} {
     }
 }
 
+foreach feed $feeds {
+    lassign $feed first last net x
+    set y1 [expr {([dict get [lindex $bands $first] y0] + [dict get [lindex $bands $first] y1])/2}]
+    set y2 [expr {([dict get [lindex $bands $last] y0] + [dict get [lindex $bands $last] y1])/2}]
+    vwire m3 $x $y1 $y2 $rule(pin_w)
+    lappend all_pins [list [expr {$first - 1}] above $net $x $y1 3]
+    lappend all_pins [list [expr {$last + 1}] below $net $x $y2 3]
+}
+
 # ----------------------------------------------------------------------------
 # Risers
 # ----------------------------------------------------------------------------
 
-# nets found in more than one channel, split in one, or with a rail
-set reach {}
-foreach pin $all_pins {
-    lassign $pin j side net
-    if {[dict exists $dedicated [dict get [lindex $bands $j] name]]} continue
-    dict set reach $net $j 1
-}
-foreach rail $rails {dict set reach [lindex $rail 0] rail 1}
-
-proc riser_width {net} {
-    global rule
-    expr {$net in {VSS VDD VB} ? $rule(supply_w) : $rule(riser_w)}
-}
-
+# supplies run up the right-hand side
+set right [expr {max($right, [tcl::mathfunc::max {*}[lmap pin $all_pins {lindex $pin 3}]] + 200)}]
 set risers {}
 set rx [expr {$right + $rule(margin)}]
-foreach net [lsort [dict keys $reach]] {
-    if {[dict size [dict get $reach $net]] > 1 || [dict exists $split $net] || $net in {VSS VDD VB}} {
-        set half [expr {[riser_width $net]/2}]
-        dict set risers $net [expr {$rx + $half}]
-        set rx [expr {$rx + 2*$half + $rule(riser_gap)}]
-    }
+foreach net $supplies {
+    if {[lsearch -index 2 $all_pins $net] < 0 && [lsearch -index 0 $rails $net] < 0} continue
+    set half [expr {$rule(supply_w)/2}]
+    dict set risers $net [expr {$rx + $half}]
+    set rx [expr {$rx + 2*$half + $rule(riser_gap)}]
 }
 set cell_right [expr {$rx + $rule(margin)}]
 
@@ -1046,8 +1188,17 @@ foreach key [dict keys $extent] {
         set x2 [expr {[dict get $risers $net] + 40}]
         via 2 [dict get $risers $net] $ty
         dict lappend riser_ends $net $ty
+    } elseif {[dict exists $joins $j,$net]} {
+        set xj [dict get $joins $j,$net]
+        set x1 [expr {min($x1, $xj - 40)}]
+        set x2 [expr {max($x2, $xj + 40)}]
+        via 2 $xj $ty
     }
     hwire m2 $x1 $x2 $ty $rule(track_w)
+}
+dict for {key xj} $joins {
+    lassign [split $key ,] j net
+    vwire m3 $xj [dict get $tracks $j,$net#below] [dict get $tracks $j,$net#above] $rule(pin_w)
 }
 
 # body rails
@@ -1064,7 +1215,7 @@ dict for {net xr} $risers {
     set ys [dict get $riser_ends $net]
     set y1 [expr {[tcl::mathfunc::min {*}$ys] - 40}]
     set y2 [expr {[tcl::mathfunc::max {*}$ys] + 40}]
-    vwire m3 $xr $y1 $y2 [riser_width $net]
+    vwire m3 $xr $y1 $y2 $rule(supply_w)
 }
 
 # ----------------------------------------------------------------------------

@@ -71,27 +71,27 @@ set floorplan {
     channel drv_n_ch    -     -       -         {}
     row     drv_n       down  top     *         {XDRV/XI1N XDRV/XI2N XDRV/XS1N XDRV/XS1I XDRV/XCS1 XDRV/XI3N
                                                  XDRV/XS3N XDRV/XS3I XDRV/XCS3 XDRV/XI6N XDRV/XS2N XDRV/XS2I
-                                                 XDRV/XCS2 XDRV/XSTN XDRV/XSHS/XINN XDRV/XSHS/XDLN XDRV/XSKP
+                                                 XDRV/XCS2 XDRV/XSTN XDRV/XSHS/XINN XDRV/XSHS/XDLN
                                                  XDRV/XWAN XDRV/XWBN XDRV/XWCN XDRV/XWDN XDRV/XGW/XSH/XINN
                                                  XDRV/XGW/XSH/XDLN XDRV/XPAN XDRV/XPBN XDRV/XPCN XDRV/XSH/XINN
-                                                 XDRV/XSH/XDLN XDRV/XMKP XDRV/XK1N XDRV/XK2N XDRV/XKAN XDRV/XKBN
+                                                 XDRV/XSH/XDLN XDRV/XK1N XDRV/XK2N XDRV/XKAN XDRV/XKBN
                                                  XDRV/XL1N XDRV/XL2N XDRV/XL3N XDRV/XL4N XDRV/XDAN XDRV/XDBN
                                                  XDRV/XSHD/XINN XDRV/XSHD/XDLN}
     channel drv_cap_ch  -     -       -         {}
-    row     drv_cap     up    top     cap       {XDRV/XSHS/XCG XDRV/XSHS/XCGB XDRV/XCSV XDRV/XGW/XSH/XCG
-                                                 XDRV/XGW/XSH/XCGB XDRV/XSH/XCG XDRV/XSH/XCGB XDRV/XSHD/XCG
-                                                 XDRV/XSHD/XCGB XDRV/XCHG XDRV/XCLG XDRV/XCVR}
+    row     drv_cap     up    top     cap       {XDRV/XCHG XDRV/XCLG XDRV/XCVR}
     channel drv_out_ch  -     -       -         {}
-    row     drv_out     up    top     nmos      {XDRV/XGW/XNC XDRV/XGW/XND XDRV/XMFC XDRV/XMFE XDRV/XMRC XDRV/XMRE
-                                                 XDRV/XMRF XDRV/XMRI XDRV/XDPC XDRV/XDPD XDRV/XNREF XDRV/XNRB
-                                                 XDRV/XNRBC XDRV/XNIH XDRV/XNIL XDRV/XNVT XDRV/XNVP XDRV/XNVN
-                                                 XDRV/XNVC XDRV/XMRH XDRV/XMRL:2}
+    row     drv_out     up    top     nmos      {XDRV/XGW/XNC XDRV/XGW/XND XDRV/XDPC XDRV/XDPD XDRV/XMKP XDRV/XMFC
+                                                 XDRV/XMFE XDRV/XMRC XDRV/XMRE XDRV/XMRF XDRV/XMRI XDRV/XSKP
+                                                 XDRV/XNREF XDRV/XNRB XDRV/XNRBC XDRV/XNIH XDRV/XNIL XDRV/XNVT
+                                                 XDRV/XNVP XDRV/XNVN XDRV/XNVC XDRV/XMRH XDRV/XMRL:2}
     channel drv_vb_ch   -     -       -         {}
-    row     drv_vb      up    top     *         {XDRV/XMPU XDRV/XMFD XDRV/XMPS XDRV/XCRMP XDRV/XGW/XPU XDRV/XGW/XPC
-                                                 XDRV/XDPU XDRV/XDPK XDRV/XSHS/XRG XDRV/XSHS/XRGB XDRV/XSDC
-                                                 XDRV/XGW/XSH/XRG XDRV/XGW/XSH/XRGB XDRV/XSH/XRG XDRV/XSH/XRGB
-                                                 XDRV/XSHD/XRG XDRV/XSHD/XRGB XDRV/XPRB XDRV/XPIH XDRV/XPIL
-                                                 XDRV/XPHR XDRV/XPLR}
+    row     drv_vb      up    top     *         {XDRV/XGW/XPC XDRV/XGW/XPU XDRV/XMPU XDRV/XCRMP XDRV/XMFD XDRV/XMPS
+                                                 XDRV/XDPK XDRV/XDPU XDRV/XGW/XSH/XCG XDRV/XGW/XSH/XRG
+                                                 XDRV/XGW/XSH/XRGB XDRV/XGW/XSH/XCGB XDRV/XSH/XCG XDRV/XSH/XRG
+                                                 XDRV/XSH/XRGB XDRV/XSH/XCGB XDRV/XSHD/XCG XDRV/XSHD/XRG
+                                                 XDRV/XSHD/XRGB XDRV/XSHD/XCGB XDRV/XSHS/XCG XDRV/XSHS/XRG
+                                                 XDRV/XSHS/XRGB XDRV/XSHS/XCGB XDRV/XSDC XDRV/XCSV XDRV/XPRB
+                                                 XDRV/XPIH XDRV/XPIL XDRV/XPHR XDRV/XPLR}
     channel switch_ch   -     -       -         {}
     row     switch      down  bottom  *         {XSW XSM XSD XCF}
     channel in_bar      -     -       -         {}

@@ -499,8 +499,8 @@ dict for {group names} $spare {
         make_part $name [dict get $devices $name] 1 0 top
         lappend members $name
     }
-    lappend bands [dict create type channel name spare_${group}_ch side - gates - members {}]
     lappend bands [dict create type row name spare_$group side down gates top members $members]
+    lappend bands [dict create type channel name spare_${group}_ch side - gates - members {}]
 }
 
 # ----------------------------------------------------------------------------

@@ -20,10 +20,4 @@ XSM    OUT  PHI  IN   VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=
 * gate drive and pulse timing, biased from the IFE diode in the amplifier
 XDRV   VDD  VSS  CLK  VREF IFE  PHI  PHW  reset_driver
 
-* PHI runs clear of IN; the last term is its shielded crossing
-Cw_in     IN   VSS  5f     $ wire estimate
-Cw_out    OUT  VSS  5f     $ wire estimate
-Cw_phi    PHI  VSS  2f     $ wire estimate
-Cw_phi_in PHI  IN   0.01f  $ wire estimate
-
 .ends frontend

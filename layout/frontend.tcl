@@ -2,11 +2,15 @@
 # frontend.tcl            front end layout, drawn from its schematic
 # ============================================================================
 
-# Devices, sizes and connections come from circuits/frontend.spice. The tables
-# below only say where each device goes. Wires follow one fixed scheme: each
-# device terminal drops a metal3 pin into the channel beside its row, each net
-# has one metal2 track in that channel, and nets that span channels meet on a
-# metal3 riser at the right-hand side.
+# Devices, sizes and connections come from circuits/frontend.spice and the
+# files it includes. Every subcircuit is drawn once as a block of its own,
+# children first, and the floorplan only says where each instance goes. A
+# block stacks rows of devices and child blocks between wiring channels. Each
+# terminal drops a metal3 pin into a channel beside its row, each net has a
+# metal2 track in that channel, nets that span channels cross the rows on
+# metal3 feedthroughs, and supplies meet on metal3 risers at the right. A
+# block's ports leave its top channel on metal3 stubs, and its supplies at
+# the top of its risers.
 
 set root  [file normalize [file join [file dirname [info script]] ..]]
 set build [file join $root build layout]
@@ -16,7 +20,6 @@ foreach stale [glob -nocomplain *.mag *.ext *.gds] {file delete $stale}
 
 drc off
 snap internal
-load frontend -silent
 
 # ----------------------------------------------------------------------------
 # Wiring rules, internal units (200 per um)
@@ -34,81 +37,66 @@ array set rule {
     cap_clear    300
     feed_pitch   160
     lane         800
-    band_gap     300
+    band_gap     100
     margin       200
     in_w         80
+    spare_count  8
 }
+
+set supplies {VSS VDD VB}
 
 # ----------------------------------------------------------------------------
 # Floorplan
 # ----------------------------------------------------------------------------
 
-# Bands from the bottom of the cell up, rows between channels. A row gives
-# the side a pin takes when both channels would do, the side of its gate
-# contacts, the kind of device it takes (with the body for pmos and
-# resistors), and device patterns: names in the flattened schematic, glob
-# style. NAME:N splits a device into N equal parts and dummy:NAME adds a
-# shorted copy of one of NAME's parts. The channel in_bar is kept for IN
-# alone, on metal4.
+# Rows of each subcircuit from the bottom up, with a wiring channel between
+# two rows and at both ends. A row gives the side a pin takes when both
+# channels would do, the side of its gate contacts, the kind of part it takes
+# (with the body for pmos and resistors) and instance patterns, glob style.
+# NAME:N splits a device into N equal parts and dummy:NAME adds a shorted
+# copy of one of NAME's parts. A channel line keeps that channel for the
+# nets it names, on metal4; at the edge of a block it is left open, and the
+# level above joins its pins. Instances that no row names go into rows of
+# their own kind above the others.
 set floorplan {
-    channel pump_cap_ch -     -       -         {}
-    row     pump_cap    up    top     cap       {XPMP/XCRES XPMP/XCP1 XPMP/XCP2 XPMP/XCG XPMP/XCV}
-    channel pump_vb_ch  -     -       -         {}
-    row     pump_vb     up    top     pmos:VB   {XPMP/XTA XPMP/XTB XPMP/XCL}
-    channel pump_n_ch   -     -       -         {}
-    row     pump_n      up    top     nmos      {XPMP/XK1N XPMP/XK2N XPMP/XK3N XPMP/XNA XPMP/XNB XPMP/XDC
-                                                 XPMP/XBN XPMP/XGN1 XPMP/XGN2 XPMP/XVN}
-    channel pump_p_ch   -     -       -         {}
-    row     pump_p      up    top     pmos:VDD  {XPMP/XK1P XPMP/XK2P XPMP/XK3P XPMP/XBP XPMP/XGP XPMP/XVP}
-    channel drv_p_ch    -     -       -         {}
-    row     drv_p       up    top     pmos:VDD  {XDRV/XI1P XDRV/XI2P XDRV/XS1P XDRV/XI3P XDRV/XS3P XDRV/XI6P
-                                                 XDRV/XS2P XDRV/XSTP XDRV/XSHS/XINP XDRV/XSHS/XDLP XDRV/XWAP
-                                                 XDRV/XWBP XDRV/XWCP XDRV/XWDP XDRV/XGW/XSH/XINP XDRV/XGW/XSH/XDLP
-                                                 XDRV/XPAP XDRV/XPBP XDRV/XPCP XDRV/XSH/XINP XDRV/XSH/XDLP
-                                                 XDRV/XK1P XDRV/XK2P XDRV/XKAP XDRV/XKBP XDRV/XL1P XDRV/XL2P
-                                                 XDRV/XL3P XDRV/XL4P XDRV/XDAP XDRV/XDBP XDRV/XSHD/XINP
-                                                 XDRV/XSHD/XDLP XDRV/XPREF XDRV/XPVM XDRV/XPVO}
-    channel drv_n_ch    -     -       -         {}
-    row     drv_n       down  top     *         {XDRV/XI1N XDRV/XI2N XDRV/XS1N XDRV/XS1I XDRV/XCS1 XDRV/XI3N
-                                                 XDRV/XS3N XDRV/XS3I XDRV/XCS3 XDRV/XI6N XDRV/XS2N XDRV/XS2I
-                                                 XDRV/XCS2 XDRV/XSTN XDRV/XSHS/XINN XDRV/XSHS/XDLN
-                                                 XDRV/XWAN XDRV/XWBN XDRV/XWCN XDRV/XWDN XDRV/XGW/XSH/XINN
-                                                 XDRV/XGW/XSH/XDLN XDRV/XPAN XDRV/XPBN XDRV/XPCN XDRV/XSH/XINN
-                                                 XDRV/XSH/XDLN XDRV/XK1N XDRV/XK2N XDRV/XKAN XDRV/XKBN
-                                                 XDRV/XL1N XDRV/XL2N XDRV/XL3N XDRV/XL4N XDRV/XDAN XDRV/XDBN
-                                                 XDRV/XSHD/XINN XDRV/XSHD/XDLN}
-    channel drv_cap_ch  -     -       -         {}
-    row     drv_cap     up    top     cap       {XDRV/XCHG XDRV/XCLG XDRV/XCVR}
-    channel drv_out_ch  -     -       -         {}
-    row     drv_out     up    top     nmos      {XDRV/XGW/XNC XDRV/XGW/XND XDRV/XDPC XDRV/XDPD XDRV/XMKP XDRV/XMFC
-                                                 XDRV/XMFE XDRV/XMRC XDRV/XMRE XDRV/XMRF XDRV/XMRI XDRV/XSKP
-                                                 XDRV/XNREF XDRV/XNRB XDRV/XNRBC XDRV/XNIH XDRV/XNIL XDRV/XNVT
-                                                 XDRV/XNVP XDRV/XNVN XDRV/XNVC XDRV/XMRH XDRV/XMRL:2}
-    channel drv_vb_ch   -     -       -         {}
-    row     drv_vb      up    top     *         {XDRV/XGW/XPC XDRV/XGW/XPU XDRV/XMPU XDRV/XCRMP XDRV/XMFD XDRV/XMPS
-                                                 XDRV/XDPK XDRV/XDPU XDRV/XGW/XSH/XCG XDRV/XGW/XSH/XRG
-                                                 XDRV/XGW/XSH/XRGB XDRV/XGW/XSH/XCGB XDRV/XSH/XCG XDRV/XSH/XRG
-                                                 XDRV/XSH/XRGB XDRV/XSH/XCGB XDRV/XSHD/XCG XDRV/XSHD/XRG
-                                                 XDRV/XSHD/XRGB XDRV/XSHD/XCGB XDRV/XSHS/XCG XDRV/XSHS/XRG
-                                                 XDRV/XSHS/XRGB XDRV/XSHS/XCGB XDRV/XSDC XDRV/XCSV XDRV/XPRB
-                                                 XDRV/XPIH XDRV/XPIL XDRV/XPHR XDRV/XPLR}
-    channel switch_ch   -     -       -         {}
-    row     switch      down  bottom  *         {XSW XSM XSD XCF}
-    channel in_bar      -     -       -         {}
-    row     pair        up    bottom  nmos      {dummy:XOTA/XNIN XOTA/XNIN:8 XOTA/XNREF:8 dummy:XOTA/XNIN}
-    channel pair_ch     -     -       -         {}
-    row     ota_n       down  top     *         {XOTA/XNKA XOTA/XNKB XOTA/XNT XOTA/XNCA XOTA/XNCB XOTA/XNA
-                                                 XOTA/XNB XOTA/XRA XOTA/XRB XOTA/XNIFE XOTA/XNBP XOTA/XNBPC
-                                                 XOTA/XNBNC}
-    channel ota_ch      -     -       -         {}
-    row     ota_p       down  top     pmos:VDD  {XOTA/XPCA XOTA/XPCB XOTA/XPA XOTA/XPB XOTA/XPBP XOTA/XPBNC
-                                                 XOTA/XPBPC}
-    channel ota_res_ch  -     -       -         {}
-    row     ota_res     down  top     *         {XOTA/XRPA XOTA/XRPB XOTA/XRBP XOTA/XRBNC XOTA/XC*}
-    channel ota_top_ch  -     -       -         {}
+    frontend {
+        row     drive   up    bottom  block     {XPMP XDRV}
+        row     switch  down  bottom  *         {XSW XSM XSD XCF}
+        channel in_bar  -     -       -         {IN}
+        row     amp     up    bottom  block     {XOTA}
+    }
+    ota {
+        channel in_bar  -     -       -         {INN}
+        row     pair    up    bottom  nmos      {dummy:XNIN XNIN:8 XNREF:8 dummy:XNIN}
+        row     ota_n   down  top     *         {XNKA XNKB XNT XNCA XNCB XNA XNB XRA XRB XNIFE XNBP
+                                                 XNBPC XNBNC}
+        row     ota_p   down  top     pmos:VDD  {XPCA XPCB XPA XPB XPBP XPBNC XPBPC}
+        row     ota_res down  top     *         {XRPA XRPB XRBP XRBNC}
+        row     ota_cap down  top     cap       {XC*}
+    }
+    vb_shift {
+        row     in_n    up    top     nmos      {XINN XDLN}
+        row     in_p    up    top     pmos:VDD  {XINP XDLP}
+        row     couple  up    top     cap       {XCG XCGB}
+        row     restore up    top     pmos:VB   {XRG XRGB}
+    }
+    vb_gate {
+        row     shift   up    bottom  block     {XSH}
+        row     pull_n  up    top     nmos      {XNC XND}
+        row     pull_p  up    top     pmos:VB   {XPU XPC}
+    }
+    vb_pump {
+        row     phase_n up    top     nmos      {XK1N XK2N XK3N XNA XNB XDC}
+        row     phase_p up    top     pmos:VDD  {XK1P XK2P XK3P}
+        row     pump    up    top     cap       {XCP1 XCP2}
+        row     pass    up    top     pmos:VB   {XTA XTB XCL}
+        row     bias_n  up    top     nmos      {XBN XGN1 XGN2 XVN}
+        row     bias_p  up    top     pmos:VDD  {XBP XGP XVP}
+        row     store   up    top     cap       {XCRES XCG XCV}
+    }
 }
 
-# order of the input pair halves along the row (A = XNIN, B = XNREF)
+# order of the input pair halves along a row named pair (A first pattern)
 set centroid {A B B A A B B A A B B A A B B A}
 
 # ----------------------------------------------------------------------------
@@ -126,6 +114,13 @@ proc read_spice {file} {
         regsub {\$.*} $line {} line
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "*"} continue
+        if {[string index $line 0] eq "+"} {
+            if {$current ne ""} {
+                lset subckt($current,body) end [concat [lindex $subckt($current,body) end] \
+                    [regexp -all -inline {\S+} [string range $line 1 end]]]
+            }
+            continue
+        }
         set words [regexp -all -inline {\S+} $line]
         set key [string tolower [lindex $words 0]]
         if {$key eq ".include"} {
@@ -142,9 +137,10 @@ proc read_spice {file} {
     }
 }
 
-# Flattens a subcircuit into the global list of primitive devices.
-proc flatten {name prefix map} {
-    global subckt devices
+# instances of a subcircuit: name -> model, nets and parameters
+proc instances {name} {
+    global subckt
+    set result {}
     foreach words $subckt($name,body) {
         set nodes {}
         set params {}
@@ -156,33 +152,26 @@ proc flatten {name prefix map} {
                 lappend nodes $word
             }
         }
-        set model [lindex $nodes end]
-        set nodes [lrange $nodes 0 end-1]
-        set nets {}
-        foreach node $nodes {
-            if {[dict exists $map $node]} {
-                lappend nets [dict get $map $node]
-            } else {
-                lappend nets $prefix$node
-            }
-        }
-        set path $prefix[lindex $words 0]
-        if {[info exists subckt($model,ports)]} {
-            set inner {}
-            foreach port $subckt($model,ports) net $nets {dict set inner $port $net}
-            flatten $model $path/ $inner
-        } else {
-            dict set devices $path [dict create model $model nets $nets params $params]
-        }
+        dict set result [lindex $words 0] \
+            [dict create model [lindex $nodes end] nets [lrange $nodes 0 end-1] params $params]
     }
+    return $result
 }
 
-read_spice [file join $root circuits frontend.spice]
-set devices {}
-set top_map {}
-foreach port $subckt(frontend,ports) {dict set top_map $port $port}
-flatten frontend "" $top_map
-set ports $subckt(frontend,ports)
+# subcircuits below and including name, children first
+proc block_order {name} {
+    set result {}
+    dict for {inst device} [instances $name] {
+        set model [dict get $device model]
+        if {![info exists ::subckt($model,ports)]} continue
+        foreach child [block_order $model] {
+            if {$child ni $result} {lappend result $child}
+        }
+    }
+    lappend result $name
+}
+
+proc block_cell {name} {expr {$name eq "frontend" ? $name : "frontend_$name"}}
 
 # ----------------------------------------------------------------------------
 # Drawing helpers
@@ -200,10 +189,10 @@ proc paint_box {layer x1 y1 x2 y2} {
 # contact cut area with its metal below and above, centred on x y
 proc via {kind x y} {
     switch $kind {
-        1 {set c 26; set below {m1 26 36}; set above {m2 26 36}}
+        1  {set c 26; set below {m1 26 36}; set above {m2 26 36}}
         1h {set c 26; set below {m1 36 26}; set above {m2 36 26}}
-        2 {set c 28; set below {m2 28 38}; set above {m3 38 33}}
-        3 {set c 32; set below {m3 42 32}; set above {m4 33 33}}
+        2  {set c 28; set below {m2 28 38}; set above {m3 38 33}}
+        3  {set c 32; set below {m3 42 32}; set above {m4 33 33}}
     }
     foreach metal [list $below $above] {
         lassign $metal layer hx hy
@@ -212,7 +201,6 @@ proc via {kind x y} {
     paint_box via[string index $kind 0] [expr {$x-$c}] [expr {$y-$c}] [expr {$x+$c}] [expr {$y+$c}]
 }
 
-# vias from metal a up to metal b at one point
 proc stack {x y a b} {
     for {set m $a} {$m < $b} {incr m} {via $m $x $y}
 }
@@ -223,6 +211,11 @@ proc hwire {layer x1 x2 y w} {
 
 proc vwire {layer x y1 y2 w} {
     paint_box $layer [expr {$x-$w/2}] $y1 [expr {$x+$w/2}] $y2
+}
+
+proc shift {r dx dy} {
+    lassign $r a b c d
+    return [list [expr {$a+$dx}] [expr {$b+$dy}] [expr {$c+$dx}] [expr {$d+$dy}]]
 }
 
 # ----------------------------------------------------------------------------
@@ -341,41 +334,51 @@ proc device_geometry {kind file} {
             lappend bottom $r
         }
     }
-    dict set g diff [list $dx1 $dy1 $dx2 $dy2]
     dict set g strips [lsort -integer -index 0 $strips]
     dict set g top [lsort -integer -index 0 $top]
     dict set g bottom [lsort -integer -index 0 $bottom]
     return $g
 }
 
-proc shift {r dx dy} {
-    lassign $r a b c d
-    return [list [expr {$a+$dx}] [expr {$b+$dy}] [expr {$c+$dx}] [expr {$d+$dy}]]
-}
-
 # ----------------------------------------------------------------------------
-# Device parts
+# Parts
 # ----------------------------------------------------------------------------
 
 proc kind_of {model} {
+    if {[info exists ::subckt($model,ports)]} {return block}
     if {[string match *cap_mim* $model]} {return cap}
     if {[string match *res_* $model]} {return res}
     if {[string match *pfet* $model]} {return pmos}
     return nmos
 }
 
-# Splits the schematic's devices into generated parts: part name, device,
-# generator parameters and nets.
+proc group_of {device} {
+    set kind [kind_of [dict get $device model]]
+    if {$kind in {pmos res}} {append kind :[lindex [dict get $device nets] end]}
+    return $kind
+}
+
+# Splits an instance into parts: a child block, or generated devices with
+# their generator parameters and nets.
 proc make_part {name device count dummy gates} {
-    global parts part_order
+    global parts part_order blocks subckt
     set model [dict get $device model]
     set nets [dict get $device nets]
     set params [dict get $device params]
     set kind [kind_of $model]
     set generator sky130::$model
     switch $kind {
+        block {
+            set map {}
+            foreach port $subckt($model,ports) net $nets {dict set map $port $net}
+            dict set parts $name [dict create kind block model $model nets $nets gates $gates \
+                map $map geometry [dict get $blocks $model]]
+            lappend part_order $name
+            return
+        }
         cap {
-            set gen [list w [dict get $params w] l [dict get $params l] wmin 1 lmin 1]
+            # the generator's limits are 2 to 30 um a side
+            set gen [list w [dict get $params w] l [dict get $params l] wmin 1 lmin 1 wmax 40 lmax 40]
         }
         res {
             set w [dict get $params w]
@@ -401,35 +404,21 @@ proc make_part {name device count dummy gates} {
                 lappend gen viagb 100
                 if {$nf == 1 || $l >= 0.26} {lappend gen topc 0 botc 1}
             }
-            if {$dummy} {set nets [lrepeat 4 VSS]}
+            if {$dummy} {set nets [lrepeat 4 [lindex $nets 3]]}
         }
     }
     dict set parts $name [dict create kind $kind generator $generator gen $gen nets $nets gates $gates]
     lappend part_order $name
 }
 
-proc cell_name {name} {string map {/ _ : _} $name}
-
-# ----------------------------------------------------------------------------
-# Rows from the floorplan
-# ----------------------------------------------------------------------------
-
-set parts {}
-set part_order {}
-set placed {}
-set bands {}
-
-proc group_of {device} {
-    set kind [kind_of [dict get $device model]]
-    if {$kind in {pmos res}} {append kind :[lindex [dict get $device nets] end]}
-    return $kind
-}
+# use names are global in Magic, so they carry the block's name
+proc cell_name {name} {string map {/ _ : _} $::block/$name}
 
 proc expand_pattern {pattern filter gates} {
-    global devices placed
+    global devices placed parts
     if {[regexp {^dummy:(.*)} $pattern -> base]} {
         set index 0
-        while {[dict exists $::parts dummy$index/$base]} {incr index}
+        while {[dict exists $parts dummy$index/$base]} {incr index}
         set name dummy$index/$base
         make_part $name [dict get $devices $base] [dummy_split $base] 1 $gates
         return [list $name]
@@ -456,8 +445,8 @@ proc expand_pattern {pattern filter gates} {
 }
 
 proc dummy_split {base} {
-    global floorplan
-    foreach {type name side gates filter patterns} $floorplan {
+    global plan
+    foreach {type name side gates filter patterns} $plan {
         foreach pattern $patterns {
             if {[regexp {^(.*):(\d+)$} $pattern -> device count] && $device eq $base} {return $count}
         }
@@ -465,73 +454,107 @@ proc dummy_split {base} {
     return 1
 }
 
-foreach {type name side gates filter patterns} $floorplan {
-    set members {}
-    foreach pattern $patterns {lappend members {*}[expand_pattern $pattern $filter $gates]}
-    lappend bands [dict create type $type name $name side $side gates $gates members $members]
-}
-
-# the input pair in its common-centroid order
-foreach index [lsearch -all -regexp $bands {name pair }] {
-    set members [dict get [lindex $bands $index] members]
-    set a [lsearch -all -inline $members XOTA/XNIN:*]
-    set b [lsearch -all -inline $members XOTA/XNREF:*]
-    set order [list [lindex $members 0]]
-    foreach half $centroid {
-        if {$half eq "A"} {set a [lassign $a next]} else {set b [lassign $b next]}
-        lappend order $next
-    }
-    lappend order [lindex $members end]
-    lset bands $index [dict replace [lindex $bands $index] members $order]
-}
-
-# Devices that no row names go into rows of their own kind, so the layout
-# always holds the whole schematic.
-set spare {}
-foreach name [lsort [dict keys $devices]] {
-    if {$name in $placed} continue
-    dict lappend spare [group_of [dict get $devices $name]] $name
-}
-dict for {group names} $spare {
-    set members {}
-    foreach name $names {
-        lappend placed $name
-        make_part $name [dict get $devices $name] 1 0 top
-        lappend members $name
-    }
-    lappend bands [dict create type row name spare_$group side down gates top members $members]
-    lappend bands [dict create type channel name spare_${group}_ch side - gates - members {}]
-}
-
 # ----------------------------------------------------------------------------
-# Generate every part, then read the cells back
+# Bands of a block
 # ----------------------------------------------------------------------------
+
+proc plan_bands {name} {
+    global floorplan plan devices parts part_order placed bands centroid rule
+    set devices [instances $name]
+    set plan [expr {[dict exists $floorplan $name] ? [dict get $floorplan $name] : {}}]
+    set parts {}
+    set part_order {}
+    set placed {}
+
+    set stack {}
+    foreach {type band side gates filter patterns} $plan {
+        if {$type eq "channel"} {
+            lappend stack [dict create type channel name $band bar $patterns]
+            continue
+        }
+        set members {}
+        foreach pattern $patterns {lappend members {*}[expand_pattern $pattern $filter $gates]}
+        if {$band eq "pair"} {
+            set first [lindex [split [lindex $patterns 1] :] 0]
+            set a [lsearch -all -inline $members $first:*]
+            set b [lsearch -all -inline -not $members $first:*]
+            set order [list [lindex $b 0]]
+            set b [lrange $b 1 end-1]
+            foreach half $centroid {
+                if {$half eq "A"} {set a [lassign $a next]} else {set b [lassign $b next]}
+                lappend order $next
+            }
+            set members [lappend order [lindex $members end]]
+        }
+        lappend stack [dict create type row name $band side $side gates $gates members $members]
+    }
+
+    # Instances that no row names go into rows of their own kind, so the
+    # layout always holds the whole schematic.
+    set spare {}
+    foreach inst [lsort [dict keys $devices]] {
+        if {$inst ni $placed} {dict lappend spare [group_of [dict get $devices $inst]] $inst}
+    }
+    foreach group [lsort [dict keys $spare]] {
+        set names [dict get $spare $group]
+        for {set k 0} {$k < [llength $names]} {incr k $rule(spare_count)} {
+            set members {}
+            foreach inst [lrange $names $k [expr {$k + $rule(spare_count) - 1}]] {
+                lappend placed $inst
+                make_part $inst [dict get $devices $inst] 1 0 top
+                lappend members $inst
+            }
+            lappend stack [dict create type row name spare_$group side down gates top members $members]
+        }
+    }
+
+    # a channel between two rows and at both ends
+    set bands {}
+    foreach band $stack {
+        set last [expr {[llength $bands] ? [dict get [lindex $bands end] type] : "row"}]
+        if {[dict get $band type] eq "row" && $last eq "row"} {
+            lappend bands [dict create type channel name ch[llength $bands] bar {}]
+        }
+        lappend bands $band
+    }
+    if {[dict get [lindex $bands end] type] eq "row"} {
+        lappend bands [dict create type channel name ch[llength $bands] bar {}]
+    }
+    for {set i 0} {$i < [llength $bands]} {incr i} {
+        lset bands $i [dict merge {bar {}} [lindex $bands $i] {nets {}}]
+    }
+}
 
 # Magic refuses an exact copy on top of another, so each part starts apart.
-set offset 0
-foreach name $part_order {
-    set part [dict get $parts $name]
-    box values $offset -40000 $offset -40000
-    incr offset 8000
-    magic::gencell [dict get $part generator] [cell_name $name] {*}[dict get $part gen]
-    dict set parts $name def [instance list celldef [cell_name $name]]
-}
-writeall force
-foreach name $part_order {
-    set part [dict get $parts $name]
-    set g [device_geometry [dict get $part kind] [dict get $part def].mag]
-    dict set parts $name geometry $g
-    dict set parts $name origin [lrange [instance list abutment [cell_name $name]] 0 1]
+proc generate_parts {} {
+    global parts part_order
+    set offset 0
+    foreach name $part_order {
+        set part [dict get $parts $name]
+        if {[dict get $part kind] eq "block"} continue
+        box values $offset -40000 $offset -40000
+        incr offset 8000
+        magic::gencell [dict get $part generator] [cell_name $name] {*}[dict get $part gen]
+        dict set parts $name def [instance list celldef [cell_name $name]]
+    }
+    writeall force
+    foreach name $part_order {
+        set part [dict get $parts $name]
+        if {[dict get $part kind] eq "block"} continue
+        dict set parts $name geometry [device_geometry [dict get $part kind] [dict get $part def].mag]
+        dict set parts $name origin [lrange [instance list abutment [cell_name $name]] 0 1]
+    }
 }
 
 # ----------------------------------------------------------------------------
 # Local wiring of one part, and the pins it leaves
 # ----------------------------------------------------------------------------
 
-# A pin is {net x ys from}: a metal3 wire starts at one of the heights ys,
-# the one nearer its track, over a via stack from metal "from" (4 for a
-# capacitor plate, whose pin stays on metal4). Rows with their gates at the
-# bottom are drawn as the mirror image of the others.
+# A pin is {net x ys from side}: a metal3 wire starts at one of the heights
+# ys, the one nearer its track, over a via stack from metal "from" (4 for a
+# capacitor plate, whose pin stays on metal4). A child block's pins are
+# fixed to the channel on their side. Rows with their gates at the bottom
+# are drawn as the mirror image of the others.
 proc draw_part {name tx ty} {
     global parts rule
     set part [dict get $parts $name]
@@ -543,22 +566,28 @@ proc draw_part {name tx ty} {
     set sx [expr {$rx2 + $rule(pin_out)}]
     set pins {}
     switch [dict get $part kind] {
+        block {
+            foreach pin [dict get $g pins] {
+                lassign $pin port x y from side
+                lappend pins [list [dict get $part map $port] [expr {$x+$tx}] [expr {$y+$ty}] $from $side]
+            }
+        }
         cap {
             lassign [shift [dict get $g top] $tx $ty] ax1 ay1 ax2 ay2
             lassign [shift [dict get $g bottom] $tx $ty] bx1 by1 bx2 by2
-            lappend pins [list [lindex $nets 0] [expr {($ax1+$ax2)/2}] [list $ay1 $ay2] 4]
-            lappend pins [list [lindex $nets 1] [expr {($bx1+$bx2)/2}] [list $by1 $by2] 4]
+            lappend pins [list [lindex $nets 0] [expr {($ax1+$ax2)/2}] [list $ay1 $ay2] 4 ""]
+            lappend pins [list [lindex $nets 1] [expr {($bx1+$bx2)/2}] [list $by1 $by2] 4 ""]
         }
         res {
             lassign [lmap r [dict get $g ends] {shift $r $tx $ty}] low high
             set y [expr {[lindex $high 3] - 40}]
             hwire m1 [expr {$gx - 36}] [lindex $high 2] $y 46
             via 1 $gx $y
-            lappend pins [list [lindex $nets 0] $gx $y 2]
+            lappend pins [list [lindex $nets 0] $gx $y 2 ""]
             set y [expr {[lindex $low 1] + 40}]
             hwire m1 [lindex $low 0] [expr {$sx + 36}] $y 46
             via 1 $sx $y
-            lappend pins [list [lindex $nets 1] $sx $y 2]
+            lappend pins [list [lindex $nets 1] $sx $y 2 ""]
         }
         default {
             lassign $nets drain gate source
@@ -577,7 +606,7 @@ proc draw_part {name tx ty} {
                 lappend ygates $y
             }
             if {[llength $ygates] > 1} {vwire m2 $gx {*}$ygates 52}
-            lappend pins [list $gate $gx $ygates 2]
+            lappend pins [list $gate $gx $ygates 2 ""]
             set both [expr {[llength $top] && [llength $bottom]}]
 
             # Narrow fingers with gate contacts at both ends leave room for
@@ -610,7 +639,7 @@ proc draw_part {name tx ty} {
                     hwire m2 $gx [expr {[lindex $row end 2] + 10}] $y 60
                 }
                 hwire m2 [expr {[lindex $xs 0] - 36}] [expr {$sx + 28}] $ys 52
-                lappend pins [list $source $sx $ys 2]
+                lappend pins [list $source $sx $ys 2 ""]
                 return $pins
             }
 
@@ -642,8 +671,8 @@ proc draw_part {name tx ty} {
             hwire m2 [expr {[lindex $xs 0] - 26}] [expr {$sx + 28}] $ys 60
             set middle [expr {($rx1+$rx2)/2}]
             set xpin [lindex [lsort -real -index 1 [lmap x $xd {list $x [expr {abs($x-$middle)}]}]] 0 0]
-            lappend pins [list $drain $xpin $yd 2]
-            lappend pins [list $source $sx $ys 2]
+            lappend pins [list $drain $xpin $yd 2 ""]
+            lappend pins [list $source $sx $ys 2 ""]
         }
     }
     return $pins
@@ -657,7 +686,7 @@ proc part_reference {name} {
     expr {[dict get $parts $name gates] eq "bottom" ? $ry1 : $ry2}
 }
 
-# How far a part reaches above and below its reference height.
+# how far a part reaches above and below its reference height
 proc part_extent {name} {
     global parts
     set part [dict get $parts $name]
@@ -675,21 +704,26 @@ proc part_extent {name} {
     return [list [expr {$by2 - $reference}] [expr {$reference - $by1}]]
 }
 
+# terminals of a part with the side they must leave by ("" for either)
+proc part_terminals {name} {
+    global parts
+    set part [dict get $parts $name]
+    set nets [dict get $part nets]
+    switch [dict get $part kind] {
+        block {
+            return [lsort -unique [lmap pin [dict get $part geometry pins] {
+                list [dict get $part map [lindex $pin 0]] [lindex $pin 4]
+            }]]
+        }
+        cap - res {set nets [lrange $nets 0 1]}
+        default {set nets [lrange $nets 0 2]}
+    }
+    return [lmap net $nets {list $net ""}]
+}
+
 # ----------------------------------------------------------------------------
 # Pins to channels
 # ----------------------------------------------------------------------------
-
-# a channel listed with nets is kept for them: {nets layer}
-set dedicated {
-    in_bar {{IN} m4}
-}
-
-set band_count [llength $bands]
-for {set i 0} {$i < $band_count} {incr i} {
-    set band [lindex $bands $i]
-    dict set band nets {}
-    lset bands $i $band
-}
 
 # neighbouring channel of row i on a side, or -1
 proc neighbour {i side} {
@@ -700,44 +734,26 @@ proc neighbour {i side} {
     return $j
 }
 
-proc part_terminals {name} {
-    global parts
-    set nets [dict get $parts $name nets]
-    if {[dict get $parts $name kind] in {cap res}} {return [lrange $nets 0 1]}
-    return [lrange $nets 0 2]
-}
-
-# Nets of each row, to send a pin to the channel shared with the row that
-# needs the same net.
-set row_nets {}
-for {set i 0} {$i < $band_count} {incr i} {
-    set band [lindex $bands $i]
-    if {[dict get $band type] ne "row"} continue
-    set nets {}
-    foreach name [dict get $band members] {lappend nets {*}[part_terminals $name]}
-    dict set row_nets $i [lsort -unique $nets]
-}
-
+# Whether row i holds the net; beyond the ends, whether the net leaves the
+# block that way.
 proc wanted {i net} {
-    global row_nets
+    global row_nets bands exits
+    if {$i < 0 || $i >= [llength $bands]} {
+        return [expr {[dict exists $exits $net] && [dict get $exits $net] eq ($i < 0 ? "down" : "up")}]
+    }
     expr {[dict exists $row_nets $i] && $net in [dict get $row_nets $i]}
 }
 
 proc channel_of {i net} {
-    global bands dedicated
+    global bands
     foreach side {up down} {
         set j [neighbour $i $side]
-        if {$j < 0} continue
-        set name [dict get [lindex $bands $j] name]
-        if {[dict exists $dedicated $name] && $net in [lindex [dict get $dedicated $name] 0]} {return $j}
+        if {$j >= 0 && $net in [dict get [lindex $bands $j] bar]} {return $j}
     }
     set up [neighbour $i up]
     set down [neighbour $i down]
-    foreach j [list $up $down] {
-        if {$j >= 0 && [dict exists $dedicated [dict get [lindex $bands $j] name]]} {
-            if {$j == $up} {set up -1} else {set down -1}
-        }
-    }
+    if {$up >= 0 && [llength [dict get [lindex $bands $up] bar]]} {set up -1}
+    if {$down >= 0 && [llength [dict get [lindex $bands $down] bar]]} {set down -1}
     set above [expr {$up >= 0 && [wanted [expr {$i + 2}] $net]}]
     set below [expr {$down >= 0 && [wanted [expr {$i - 2}] $net]}]
     if {$above && !$below} {return $up}
@@ -749,20 +765,43 @@ proc channel_of {i net} {
     return $j
 }
 
-# nets of every channel
-for {set i 0} {$i < $band_count} {incr i} {
-    set band [lindex $bands $i]
-    if {[dict get $band type] ne "row"} continue
-    foreach name [dict get $band members] {
-        set terminals [part_terminals $name]
-        foreach net $terminals {
-            set j [channel_of $i $net]
-            set channel [lindex $bands $j]
-            if {$net ni [dict get $channel nets]} {
-                dict lappend channel nets $net
-                lset bands $j $channel
+proc terminal_channel {i net side} {
+    if {$side eq ""} {return [channel_of $i $net]}
+    set j [neighbour $i $side]
+    if {$j < 0} {error "row [dict get [lindex $::bands $i] name] has no channel $side for $net"}
+    return $j
+}
+
+proc assign_channels {} {
+    global bands row_nets
+    set row_nets {}
+    for {set i 0} {$i < [llength $bands]} {incr i} {
+        set band [lindex $bands $i]
+        if {[dict get $band type] ne "row"} continue
+        set nets {}
+        foreach name [dict get $band members] {
+            foreach terminal [part_terminals $name] {lappend nets [lindex $terminal 0]}
+        }
+        dict set row_nets $i [lsort -unique $nets]
+    }
+    for {set i 0} {$i < [llength $bands]} {incr i} {
+        set band [lindex $bands $i]
+        if {[dict get $band type] ne "row"} continue
+        foreach name [dict get $band members] {
+            foreach terminal [part_terminals $name] {
+                lassign $terminal net side
+                add_net [terminal_channel $i $net $side] $net
             }
         }
+    }
+}
+
+proc add_net {j net} {
+    global bands
+    set band [lindex $bands $j]
+    if {$net ni [dict get $band nets]} {
+        dict lappend band nets $net
+        lset bands $j $band
     }
 }
 
@@ -770,80 +809,60 @@ for {set i 0} {$i < $band_count} {incr i} {
 # Placement along the rows
 # ----------------------------------------------------------------------------
 
-# x offset of every part; rings are a device gap apart
-set offsets {}
-set right 0
-for {set i 0} {$i < $band_count} {incr i} {
-    set band [lindex $bands $i]
-    if {[dict get $band type] ne "row"} continue
-    set x [expr {$rule(margin) + $rule(lane) + 2*$rule(pin_out) + 100}]
-    set gap 0
-    foreach name [dict get $band members] {
-        # metal3 keeps 1.34 um from a MIM capacitor's plate
-        set cap [expr {[dict get $parts $name kind] eq "cap"}]
-        if {$cap} {set gap [expr {max($gap, $rule(cap_gap))}]}
-        incr x $gap
-        lassign [dict get $parts $name geometry ring] rx1 - rx2
-        dict set offsets $name [expr {$x - $rx1}]
-        set x [expr {$rx2 + $x - $rx1}]
-        set gap [expr {$cap ? $rule(cap_gap) : $rule(device_gap)}]
+# x offset of every part; rings are a device gap apart, and the lane at the
+# left is kept for nets that cross a bar inside the block
+proc place_along_rows {} {
+    global bands parts offsets right rule lane
+    set lane 0
+    for {set i 1} {$i < [llength $bands] - 1} {incr i} {
+        if {[llength [dict get [lindex $bands $i] bar]]} {set lane $rule(lane)}
     }
-    incr x $gap
-    set right [expr {max($right, $x)}]
+    set offsets {}
+    set right 0
+    foreach band $bands {
+        if {[dict get $band type] ne "row"} continue
+        set x [expr {$rule(margin) + $lane + 2*$rule(pin_out) + 100}]
+        set gap 0
+        set kinds {}
+        foreach name [dict get $band members] {
+            # metal3 keeps 1.34 um from a MIM capacitor's plate
+            set kind [dict get $parts $name kind]
+            lappend kinds $kind
+            set cap [expr {$kind eq "cap"}]
+            if {$cap} {set gap [expr {max($gap, $rule(cap_gap))}]}
+            incr x $gap
+            lassign [dict get $parts $name geometry ring] rx1 - rx2
+            dict set offsets $name [expr {$x - $rx1}]
+            set x [expr {$rx2 + $x - $rx1}]
+            set gap [expr {$cap ? $rule(cap_gap) : $rule(device_gap)}]
+        }
+        if {"block" in $kinds && ("nmos" in $kinds || "pmos" in $kinds || "res" in $kinds)} {
+            error "row [dict get $band name] mixes blocks with devices, whose rails would cross them"
+        }
+        incr x $gap
+        set right [expr {max($right, $x)}]
+    }
 }
 
 # pins of a row, drawn for real only once the row has its height
 proc row_pins {i yref} {
-    global bands parts offsets
+    global bands offsets
     set pins {}
     foreach name [dict get [lindex $bands $i] members] {
         set tx [dict get $offsets $name]
         set ty [expr {$yref - [part_reference $name]}]
         foreach pin [draw_part $name $tx $ty] {
-            set j [channel_of $i [lindex $pin 0]]
-            lappend pins [linsert $pin 0 $j [expr {$i > $j ? "above" : "below"}]]
+            lassign $pin net x ys from side
+            set j [terminal_channel $i $net $side]
+            lappend pins [list $j [expr {$i > $j ? "above" : "below"} ] $net $x $ys $from]
         }
     }
     return $pins
 }
 
-set dry 1
-set all_pins {}
-for {set i 0} {$i < $band_count} {incr i} {
-    if {[dict get [lindex $bands $i] type] eq "row"} {lappend all_pins {*}[row_pins $i 0]}
-}
-set dry 0
-
 # ----------------------------------------------------------------------------
-# Feedthroughs
+# Feedthroughs and port stubs
 # ----------------------------------------------------------------------------
-
-# A net other than a supply that reaches several channels crosses the rows
-# between them on metal3, at the free place nearest the middle of its pins.
-set supplies {VSS VDD VB}
-set spans {}
-foreach pin $all_pins {
-    lassign $pin j side net x
-    if {$net in $supplies || [dict exists $dedicated [dict get [lindex $bands $j] name]]} continue
-    dict lappend spans $net $j
-    dict lappend centres $net $x
-}
-
-# places taken in each row: its pins, and the plates of its capacitors
-set taken {}
-foreach pin $all_pins {
-    lassign $pin j side net x
-    dict lappend taken [expr {$side eq "above" ? $j + 1 : $j - 1}] [list $x $x $rule(track_pitch)]
-}
-for {set i 0} {$i < $band_count} {incr i} {
-    set band [lindex $bands $i]
-    if {[dict get $band type] ne "row"} continue
-    foreach name [dict get $band members] {
-        if {[dict get $parts $name kind] ne "cap"} continue
-        lassign [shift [dict get $parts $name geometry ring] [dict get $offsets $name] 0] x1 - x2
-        dict lappend taken $i [list $x1 $x2 $rule(cap_clear)]
-    }
-}
 
 proc free_place {rows want} {
     global taken rule
@@ -867,38 +886,99 @@ proc free_place {rows want} {
     error "rows $rows have no room for a feedthrough near $want"
 }
 
-proc add_net {j net} {
-    global bands
-    set band [lindex $bands $j]
-    if {$net ni [dict get $band nets]} {
-        dict lappend band nets $net
-        lset bands $j $band
+# a place in channel j clear of every pin there, near x
+proc clear_place {j want extra} {
+    global all_pins rule
+    set blocks $extra
+    foreach pin $all_pins {
+        if {[lindex $pin 0] == $j} {lappend blocks [lindex $pin 3]}
     }
+    for {set step 0} {$step < 8000} {incr step} {
+        set x [expr {$want + ($step % 2 ? 1 : -1)*($step/2)*20}]
+        if {$x < $rule(margin)} continue
+        set clear 1
+        foreach block $blocks {
+            if {abs($block - $x) < $rule(feed_pitch)} {set clear 0; break}
+        }
+        if {$clear} {return $x}
+    }
+    error "channel $j has no room near $want"
 }
 
-# A channel kept for one net is crossed straight, in the lane left of the
-# rows, from the row below it to the row above.
-set feeds {}
-dict for {net channels} $spans {
-    set channels [lsort -integer -unique $channels]
-    if {[llength $channels] < 2} continue
-    set xs [lsort -integer [dict get $centres $net]]
-    set want [lindex $xs [expr {[llength $xs]/2}]]
-    set i [expr {[lindex $channels 0] + 1}]
-    while {$i < [lindex $channels end]} {
-        set next [expr {$i + 2}]
-        if {[dict exists $dedicated [dict get [lindex $bands [expr {$i + 1}]] name]]} {
-            set x [free_place [list $i $next] $rule(margin)]
-            set next [expr {$i + 4}]
-        } else {
-            set x [free_place $i $want]
+# A net other than a supply that reaches several channels crosses the rows
+# between them on metal3, at the free place nearest the middle of its pins.
+# A port leaves by a stub from its track in the outer channel on its side.
+proc feedthroughs {} {
+    global all_pins bands parts offsets taken feeds stubs exits supplies rule
+    set band_count [llength $bands]
+    set spans {}
+    set centres {}
+    foreach pin $all_pins {
+        lassign $pin j side net x
+        if {$net in $supplies || [llength [dict get [lindex $bands $j] bar]]} continue
+        dict lappend spans $net $j
+        dict lappend centres $net $x
+    }
+    dict for {net side} $exits {
+        set j [expr {$side eq "up" ? $band_count - 1 : 0}]
+        if {[dict exists $spans $net] && ![llength [dict get [lindex $bands $j] bar]]} {
+            dict lappend spans $net $j
         }
-        lappend feeds [list $i [expr {$next - 2}] $net $x]
-        lappend all_pins [list [expr {$i - 1}] above $net $x]
-        lappend all_pins [list [expr {$next - 1}] below $net $x]
-        add_net [expr {$i - 1}] $net
-        add_net [expr {$next - 1}] $net
-        set i $next
+    }
+
+    # places taken in each row: its pins, capacitor plates and child blocks
+    set taken {}
+    foreach pin $all_pins {
+        lassign $pin j side net x
+        dict lappend taken [expr {$side eq "above" ? $j + 1 : $j - 1}] [list $x $x $rule(track_pitch)]
+    }
+    for {set i 0} {$i < $band_count} {incr i} {
+        set band [lindex $bands $i]
+        if {[dict get $band type] ne "row"} continue
+        foreach name [dict get $band members] {
+            set kind [dict get $parts $name kind]
+            if {$kind ni {cap block}} continue
+            lassign [shift [dict get $parts $name geometry ring] [dict get $offsets $name] 0] x1 - x2
+            dict lappend taken $i [list $x1 $x2 [expr {$kind eq "cap" ? $rule(cap_clear) : $rule(feed_pitch)}]]
+        }
+    }
+
+    # A bar is crossed straight, in the lane left of the rows, from the row
+    # below it to the row above.
+    set feeds {}
+    dict for {net channels} $spans {
+        set channels [lsort -integer -unique $channels]
+        if {[llength $channels] < 2} continue
+        set xs [lsort -integer [dict get $centres $net]]
+        set want [lindex $xs [expr {[llength $xs]/2}]]
+        set i [expr {[lindex $channels 0] + 1}]
+        while {$i < [lindex $channels end]} {
+            set next [expr {$i + 2}]
+            if {[llength [dict get [lindex $bands [expr {$i + 1}]] bar]]} {
+                set x [free_place [list $i $next] $rule(margin)]
+                set next [expr {$i + 4}]
+            } else {
+                set x [free_place $i $want]
+            }
+            lappend feeds [list $i [expr {$next - 2}] $net $x]
+            lappend all_pins [list [expr {$i - 1}] above $net $x]
+            lappend all_pins [list [expr {$next - 1}] below $net $x]
+            add_net [expr {$i - 1}] $net
+            add_net [expr {$next - 1}] $net
+            set i $next
+        }
+    }
+
+    set stubs {}
+    dict for {net side} $exits {
+        set j [expr {$side eq "up" ? $band_count - 1 : 0}]
+        if {$net in $supplies || ![dict exists $spans $net]} continue
+        if {[llength [dict get [lindex $bands $j] bar]]} continue
+        set xs [lsort -integer [dict get $centres $net]]
+        set x [clear_place $j [lindex $xs [expr {[llength $xs]/2}]] {}]
+        set from [expr {$side eq "up" ? "above" : "below"}]
+        lappend stubs [list $j $from $net $x]
+        lappend all_pins [list $j $from $net $x]
     }
 }
 
@@ -909,7 +989,7 @@ dict for {net channels} $spans {
 # A pin from above must land on a higher track than a pin from below that it
 # would overlap. Where that goes round in a circle, one net takes two tracks,
 # the top one for its pins from above and the bottom one for those from below,
-# and its riser joins them.
+# and a metal3 join links them.
 proc track_order {j} {
     global bands all_pins rule
     set nets [dict get [lindex $bands $j] nets]
@@ -952,65 +1032,10 @@ proc track_order {j} {
     return [concat $order $last]
 }
 
-set split {}
-set order {}
-for {set j 0} {$j < $band_count} {incr j} {
-    set band [lindex $bands $j]
-    if {[dict get $band type] ne "channel"} continue
-    dict set order $j [track_order $j]
-    foreach net [dict get $order $j] {
-        if {[regexp {^(.*)#} $net -> base]} {dict set split $base 1}
-    }
-}
-
 proc track_key {j side net} {
     global order
     if {"$net#$side" in [dict get $order $j]} {return $j,$net#$side}
     return $j,$net
-}
-
-# ----------------------------------------------------------------------------
-# Band heights and positions
-# ----------------------------------------------------------------------------
-
-set y $rule(margin)
-for {set i 0} {$i < $band_count} {incr i} {
-    set band [lindex $bands $i]
-    switch [dict get $band type] {
-        gap {
-            set y [expr {$y + 2*$rule(band_gap)}]
-        }
-        channel {
-            set count [llength [dict get $order $i]]
-            dict set band y0 $y
-            set y [expr {$y + 200 + max(0, $count - 1)*$rule(track_pitch)}]
-            dict set band y1 $y
-        }
-        row {
-            set above 0; set below 0
-            foreach name [dict get $band members] {
-                lassign [part_extent $name] up down
-                set above [expr {max($above, $up)}]
-                set below [expr {max($below, $down)}]
-            }
-            set y [expr {$y + $rule(band_gap)}]
-            dict set band y0 $y
-            dict set band yref [expr {$y + $below}]
-            set y [expr {$y + $below + $above + $rule(band_gap)}]
-            dict set band y1 $y
-        }
-    }
-    lset bands $i $band
-}
-set cell_top $y
-
-set tracks {}
-dict for {j names} $order {
-    set y [expr {[dict get [lindex $bands $j] y0] + 100}]
-    foreach net $names {
-        dict set tracks $j,$net $y
-        set y [expr {$y + $rule(track_pitch)}]
-    }
 }
 
 # The two tracks of a split net meet on metal3 where no other pin crosses
@@ -1044,213 +1069,310 @@ proc join_place {j net} {
     error "channel $j has no room to join the tracks of $net"
 }
 
-set joins {}
-dict for {j names} $order {
-    foreach net $names {
-        if {[regexp {^(.*)#below$} $net -> base] && $base ni $supplies} {
-            dict set joins $j,$base [join_place $j $base]
-        }
-    }
-}
-
 # ----------------------------------------------------------------------------
-# Place parts and draw their local wiring
+# Band heights and positions
 # ----------------------------------------------------------------------------
 
-set all_pins {}
-set rails {}
-for {set i 0} {$i < $band_count} {incr i} {
-    set band [lindex $bands $i]
-    if {[dict get $band type] ne "row"} continue
-    set yref [dict get $band yref]
-    set wells {}
-    set rail_box {}
-    set body {}
-    foreach name [dict get $band members] {
-        set part [dict get $parts $name]
-        set g [dict get $part geometry]
-        set tx [dict get $offsets $name]
-        set ty [expr {$yref - [part_reference $name]}]
-
-        # move the generated cell by its offset
-        lassign [dict get $part origin] ox oy
-        lassign [dict get $g fixed] fx fy
-        select cell [cell_name $name]
-        lassign [box values] bx by
-        move to [expr {$bx + $tx - ($ox - $fx)}] [expr {$by + $ty - ($oy - $fy)}]
-        select clear
-
-        set kind [dict get $part kind]
-        if {$kind ne "cap"} {
-            lappend rail_box [shift [dict get $g rail] $tx $ty]
-            lappend body [lindex [dict get $part nets] end]
-        }
-        if {$kind eq "pmos" || ($kind eq "res" && [lindex [dict get $part nets] end] ne "VSS")} {
-            lappend wells [shift [dict get $g bbox] $tx $ty]
-        }
-    }
-    lappend all_pins {*}[row_pins $i $yref]
-    if {[llength $wells]} {
-        lassign [bbox_union $wells] wx1 wy1 wx2 wy2
-        paint_box nwell $wx1 $wy1 $wx2 $wy2
-    }
-    if {[llength $rail_box]} {
-        if {[llength [lsort -unique $body]] != 1} {error "row [dict get $band name] mixes bodies $body"}
-        lassign [bbox_union $rail_box] - ay1 - ay2
-        lappend rails [list [lindex $body 0] [lindex $rail_box 0 0] $ay1 $ay2]
-    }
-}
-
-foreach feed $feeds {
-    lassign $feed first last net x
-    set y1 [expr {([dict get [lindex $bands $first] y0] + [dict get [lindex $bands $first] y1])/2}]
-    set y2 [expr {([dict get [lindex $bands $last] y0] + [dict get [lindex $bands $last] y1])/2}]
-    vwire m3 $x $y1 $y2 $rule(pin_w)
-    lappend all_pins [list [expr {$first - 1}] above $net $x $y1 3]
-    lappend all_pins [list [expr {$last + 1}] below $net $x $y2 3]
-}
-
-# ----------------------------------------------------------------------------
-# Risers
-# ----------------------------------------------------------------------------
-
-# supplies run up the right-hand side
-set right [expr {max($right, [tcl::mathfunc::max {*}[lmap pin $all_pins {lindex $pin 3}]] + 200)}]
-set risers {}
-set rx [expr {$right + $rule(margin)}]
-foreach net $supplies {
-    if {[lsearch -index 2 $all_pins $net] < 0 && [lsearch -index 0 $rails $net] < 0} continue
-    set half [expr {$rule(supply_w)/2}]
-    dict set risers $net [expr {$rx + $half}]
-    set rx [expr {$rx + 2*$half + $rule(riser_gap)}]
-}
-set cell_right [expr {$rx + $rule(margin)}]
-
-# ----------------------------------------------------------------------------
-# Pins and tracks
-# ----------------------------------------------------------------------------
-
-# Two pins of one net that land close together share one via.
-set extent {}
-set landed {}
-foreach pin $all_pins {
-    lassign $pin j side net x span from
-    set key [track_key $j $side $net]
-    set ty [dict get $tracks $key]
-    set special [dict exists $dedicated [dict get [lindex $bands $j] name]]
-    set near ""
-    if {[dict exists $landed $key]} {
-        foreach other [dict get $landed $key] {
-            if {abs($other - $x) < $rule(track_pitch)} {set near $other}
-        }
-    }
-    if {$near ne ""} {
-        paint_box m3 [expr {min($x,$near) - 42}] [expr {$ty - 42}] [expr {max($x,$near) + 42}] [expr {$ty + 42}]
-    }
-    if {$from == 4} {
-        lassign $span y1 y2
-        set y [expr {$ty > $y2 ? $y2 : $y1}]
-        vwire m4 $x $y $ty $rule(pin_w)
-        if {$special} {
-        } elseif {$near ne ""} {
-            via 3 $x $ty
+proc stack_bands {} {
+    global bands parts order tracks cell_top rule
+    set y $rule(margin)
+    for {set i 0} {$i < [llength $bands]} {incr i} {
+        set band [lindex $bands $i]
+        if {[dict get $band type] eq "channel"} {
+            set count [llength [dict get $order $i]]
+            dict set band y0 $y
+            set y [expr {$y + 200 + max(0, $count - 1)*$rule(track_pitch)}]
+            dict set band y1 $y
         } else {
-            stack $x $ty 2 4
-            set grow [expr {$y > $ty ? 124 : -124}]
-            paint_box m3 [expr {$x - 42}] [expr {$ty - ($grow > 0 ? 42 : -42)}] [expr {$x + 42}] [expr {$ty + $grow}]
+            # metal3 keeps 1.34 um from a MIM capacitor's plate
+            set above 0; set below 0; set gap $rule(band_gap)
+            foreach name [dict get $band members] {
+                lassign [part_extent $name] up down
+                set above [expr {max($above, $up)}]
+                set below [expr {max($below, $down)}]
+                if {[dict get $parts $name kind] eq "cap"} {set gap $rule(cap_clear)}
+            }
+            set y [expr {$y + $gap}]
+            dict set band y0 $y
+            dict set band yref [expr {$y + $below}]
+            set y [expr {$y + $below + $above + $gap}]
+            dict set band y1 $y
         }
-    } else {
-        # metal3 needs 0.24 um2, so a short pin grows back over its device
-        set y [lindex [lsort -integer -index 1 [lmap y $span {list $y [expr {abs($y - $ty)}]}]] 0 0]
-        if {$from == 2} {via 2 $x $y}
-        set end [expr {$y > $ty ? max($y, $ty + 124) : min($y, $ty - 124)}]
-        vwire m3 $x $end $ty $rule(pin_w)
-        if {$near eq ""} {via [expr {$special ? 3 : 2}] $x $ty}
+        lset bands $i $band
     }
-    if {!($special && $from == 4)} {dict lappend landed $key $x}
-    dict lappend extent $key $x
-}
+    set cell_top [expr {$y + $rule(margin)}]
 
-set riser_ends {}
-foreach key [dict keys $extent] {
-    lassign [split $key ,] j track
-    set net [lindex [split $track #] 0]
-    set xs [dict get $extent $key]
-    set ty [dict get $tracks $key]
-    set name [dict get [lindex $bands $j] name]
-    set x1 [expr {[tcl::mathfunc::min {*}$xs] - 40}]
-    set x2 [expr {[tcl::mathfunc::max {*}$xs] + 40}]
-    if {[dict exists $dedicated $name]} {
-        hwire [lindex [dict get $dedicated $name] 1] $x1 $x2 $ty $rule(in_w)
-        continue
+    # an open bar ends at the edge of the block
+    set tracks {}
+    dict for {j names} $order {
+        set band [lindex $bands $j]
+        set y [expr {[dict get $band y0] + 100}]
+        if {[llength [dict get $band bar]] && $j == 0} {set y 0}
+        if {[llength [dict get $band bar]] && $j == [llength $bands] - 1} {set y $cell_top}
+        foreach net $names {
+            dict set tracks $j,$net $y
+            set y [expr {$y + $rule(track_pitch)}]
+        }
     }
-    if {[dict exists $risers $net]} {
-        set x2 [expr {[dict get $risers $net] + 40}]
-        via 2 [dict get $risers $net] $ty
-        dict lappend riser_ends $net $ty
-    } elseif {[dict exists $joins $j,$net]} {
-        set xj [dict get $joins $j,$net]
-        set x1 [expr {min($x1, $xj - 40)}]
-        set x2 [expr {max($x2, $xj + 40)}]
-        via 2 $xj $ty
-    }
-    hwire m2 $x1 $x2 $ty $rule(track_w)
-}
-dict for {key xj} $joins {
-    lassign [split $key ,] j net
-    vwire m3 $xj [dict get $tracks $j,$net#below] [dict get $tracks $j,$net#above] $rule(pin_w)
-}
-
-# body rails
-foreach rail $rails {
-    lassign $rail net x ay1 ay2
-    set xr [dict get $risers $net]
-    paint_box m1 [expr {$x - 100}] $ay1 [expr {$xr + 40}] $ay2
-    set y [expr {($ay1 + $ay2)/2}]
-    stack $xr $y 1 3
-    dict lappend riser_ends $net $y
-}
-
-dict for {net xr} $risers {
-    set ys [dict get $riser_ends $net]
-    set y1 [expr {[tcl::mathfunc::min {*}$ys] - 40}]
-    set y2 [expr {[tcl::mathfunc::max {*}$ys] + 40}]
-    vwire m3 $xr $y1 $y2 $rule(supply_w)
 }
 
 # ----------------------------------------------------------------------------
-# Ports
+# One block
 # ----------------------------------------------------------------------------
 
-foreach net $ports {
-    if {[dict exists $risers $net]} {
-        set x [dict get $risers $net]
-        set y [tcl::mathfunc::max {*}[dict get $riser_ends $net]]
-        set layer metal3
-    } else {
-        set key [lsearch -inline [dict keys $tracks] *,$net]
-        if {$key eq "" || ![dict exists $extent $key]} {error "port $net is not drawn"}
-        lassign [split $key ,] j
-        set layer metal2
-        if {[dict exists $dedicated [dict get [lindex $bands $j] name]]} {set layer metal4}
-        set x [tcl::mathfunc::min {*}[dict get $extent $key]]
-        set y [dict get $tracks $key]
+proc draw_block {name} {
+    global block subckt bands parts offsets all_pins feeds stubs exits order tracks joins cell_top \
+        right supplies rule dry blocks
+    set top [expr {$name eq "frontend"}]
+    set block $name
+    load [block_cell $name] -silent
+    plan_bands $name
+    set band_count [llength $bands]
+
+    # ports leave at the top, or at the bottom through an open bar there
+    set exits {}
+    if {!$top} {
+        foreach port $subckt($name,ports) {
+            dict set exits $port [expr {$port in [dict get [lindex $bands 0] bar] ? "down" : "up"}]
+        }
     }
-    box values [expr {$x - 30}] [expr {$y - 30}] [expr {$x + 30}] [expr {$y + 30}]
-    label $net c $layer
+
+    generate_parts
+    assign_channels
+    place_along_rows
+
+    set dry 1
+    set all_pins {}
+    for {set i 0} {$i < $band_count} {incr i} {
+        if {[dict get [lindex $bands $i] type] eq "row"} {lappend all_pins {*}[row_pins $i 0]}
+    }
+    set dry 0
+    feedthroughs
+
+    set order {}
+    for {set j 0} {$j < $band_count} {incr j} {
+        if {[dict get [lindex $bands $j] type] eq "channel"} {dict set order $j [track_order $j]}
+    }
+    stack_bands
+
+    set joins {}
+    dict for {j names} $order {
+        foreach net $names {
+            if {[regexp {^(.*)#below$} $net -> base] && $base ni $supplies} {
+                dict set joins $j,$base [join_place $j $base]
+            }
+        }
+    }
+
+    # place parts and draw their local wiring
+    set all_pins {}
+    set rails {}
+    for {set i 0} {$i < $band_count} {incr i} {
+        set band [lindex $bands $i]
+        if {[dict get $band type] ne "row"} continue
+        set yref [dict get $band yref]
+        set wells {}
+        set rail_box {}
+        set body {}
+        foreach part_name [dict get $band members] {
+            set part [dict get $parts $part_name]
+            set g [dict get $part geometry]
+            set tx [dict get $offsets $part_name]
+            set ty [expr {$yref - [part_reference $part_name]}]
+            set kind [dict get $part kind]
+            if {$kind eq "block"} {
+                getcell [block_cell [dict get $part model]] child 0 0 parent $tx $ty
+                continue
+            }
+            lassign [dict get $part origin] ox oy
+            lassign [dict get $g fixed] fx fy
+            select cell [cell_name $part_name]
+            lassign [box values] bx by
+            move to [expr {$bx + $tx - ($ox - $fx)}] [expr {$by + $ty - ($oy - $fy)}]
+            select clear
+            if {$kind ne "cap"} {
+                lappend rail_box [shift [dict get $g rail] $tx $ty]
+                lappend body [lindex [dict get $part nets] end]
+            }
+            if {$kind eq "pmos" || ($kind eq "res" && [lindex [dict get $part nets] end] ne "VSS")} {
+                lappend wells [shift [dict get $g bbox] $tx $ty]
+            }
+        }
+        lappend all_pins {*}[row_pins $i $yref]
+        if {[llength $wells]} {
+            lassign [bbox_union $wells] wx1 wy1 wx2 wy2
+            paint_box nwell $wx1 $wy1 $wx2 $wy2
+        }
+        if {[llength $rail_box]} {
+            if {[llength [lsort -unique $body]] != 1} {error "row [dict get $band name] mixes bodies $body"}
+            lassign [bbox_union $rail_box] - ay1 - ay2
+            lappend rails [list [lindex $body 0] [lindex $rail_box 0 0] $ay1 $ay2]
+        }
+    }
+
+    foreach feed $feeds {
+        lassign $feed first last net x
+        set y1 [expr {([dict get [lindex $bands $first] y0] + [dict get [lindex $bands $first] y1])/2}]
+        set y2 [expr {([dict get [lindex $bands $last] y0] + [dict get [lindex $bands $last] y1])/2}]
+        vwire m3 $x $y1 $y2 $rule(pin_w)
+        lappend all_pins [list [expr {$first - 1}] above $net $x $y1 3]
+        lappend all_pins [list [expr {$last + 1}] below $net $x $y2 3]
+    }
+    set exports {}
+    foreach stub $stubs {
+        lassign $stub j side net x
+        set y [expr {$side eq "above" ? $cell_top : 0}]
+        lappend all_pins [list $j $side $net $x $y 3]
+        lappend exports [list $net $x $y 3 [expr {$side eq "above" ? "up" : "down"}]]
+    }
+
+    # supplies run up the right-hand side
+    set right [expr {max($right, [tcl::mathfunc::max {*}[lmap pin $all_pins {lindex $pin 3}]] + 200)}]
+    set risers {}
+    set rx [expr {$right + $rule(margin)}]
+    foreach net $supplies {
+        if {[lsearch -index 2 $all_pins $net] < 0 && [lsearch -index 0 $rails $net] < 0} continue
+        set half [expr {$rule(supply_w)/2}]
+        dict set risers $net [expr {$rx + $half}]
+        set rx [expr {$rx + 2*$half + $rule(riser_gap)}]
+    }
+    set cell_right [expr {$rx + $rule(margin)}]
+
+    # Pins and tracks. Two pins of one net that land close together share
+    # one via.
+    set extent {}
+    set landed {}
+    foreach pin $all_pins {
+        lassign $pin j side net x span from
+        set key [track_key $j $side $net]
+        set ty [dict get $tracks $key]
+        set bar [llength [dict get [lindex $bands $j] bar]]
+        set open [expr {$bar && ($j == 0 || $j == $band_count - 1)}]
+        set near ""
+        if {[dict exists $landed $key]} {
+            foreach other [dict get $landed $key] {
+                if {abs($other - $x) < $rule(track_pitch)} {set near $other}
+            }
+        }
+        if {$near ne "" && !$open} {
+            paint_box m3 [expr {min($x,$near) - 42}] [expr {$ty - 42}] [expr {max($x,$near) + 42}] [expr {$ty + 42}]
+        }
+        if {$from == 4} {
+            lassign $span y1 y2
+            set y [expr {$ty > $y2 ? $y2 : $y1}]
+            vwire m4 $x $y $ty $rule(pin_w)
+            if {$bar} {
+            } elseif {$near ne ""} {
+                via 3 $x $ty
+            } else {
+                stack $x $ty 2 4
+                set grow [expr {$y > $ty ? 124 : -124}]
+                paint_box m3 [expr {$x - 42}] [expr {$ty - ($grow > 0 ? 42 : -42)}] [expr {$x + 42}] [expr {$ty + $grow}]
+            }
+        } else {
+            # metal3 needs 0.24 um2, so a short pin grows back over its device
+            set y [lindex [lsort -integer -index 1 [lmap y $span {list $y [expr {abs($y - $ty)}]}]] 0 0]
+            if {$from == 2} {via 2 $x $y}
+            set end [expr {$y > $ty ? max($y, $ty + 124) : min($y, $ty - 124)}]
+            vwire m3 $x $end $ty $rule(pin_w)
+            if {$near eq "" && !$open} {via [expr {$bar ? 3 : 2}] $x $ty}
+        }
+        if {$open} {
+            lappend exports [list $net $x $ty [expr {$from == 4 ? 4 : 3}] [expr {$j == 0 ? "down" : "up"}]]
+            continue
+        }
+        if {!($bar && $from == 4)} {dict lappend landed $key $x}
+        dict lappend extent $key $x
+    }
+
+    set riser_ends {}
+    foreach key [dict keys $extent] {
+        lassign [split $key ,] j track
+        set net [lindex [split $track #] 0]
+        set xs [dict get $extent $key]
+        set ty [dict get $tracks $key]
+        set x1 [expr {[tcl::mathfunc::min {*}$xs] - 40}]
+        set x2 [expr {[tcl::mathfunc::max {*}$xs] + 40}]
+        if {[llength [dict get [lindex $bands $j] bar]]} {
+            hwire m4 $x1 $x2 $ty $rule(in_w)
+            continue
+        }
+        if {[dict exists $risers $net]} {
+            set x2 [expr {[dict get $risers $net] + 40}]
+            via 2 [dict get $risers $net] $ty
+            dict lappend riser_ends $net $ty
+        } elseif {[dict exists $joins $j,$net]} {
+            set xj [dict get $joins $j,$net]
+            set x1 [expr {min($x1, $xj - 40)}]
+            set x2 [expr {max($x2, $xj + 40)}]
+            via 2 $xj $ty
+        }
+        hwire m2 $x1 $x2 $ty $rule(track_w)
+    }
+    dict for {key xj} $joins {
+        lassign [split $key ,] j net
+        vwire m3 $xj [dict get $tracks $j,$net#below] [dict get $tracks $j,$net#above] $rule(pin_w)
+    }
+
+    # body rails
+    foreach rail $rails {
+        lassign $rail net x ay1 ay2
+        set xr [dict get $risers $net]
+        paint_box m1 [expr {$x - 100}] $ay1 [expr {$xr + 40}] $ay2
+        set y [expr {($ay1 + $ay2)/2}]
+        stack $xr $y 1 3
+        dict lappend riser_ends $net $y
+    }
+
+    # a child block's supplies leave at the top of its risers
+    dict for {net xr} $risers {
+        set ys [dict get $riser_ends $net]
+        set y1 [expr {[tcl::mathfunc::min {*}$ys] - 40}]
+        set y2 [expr {$top ? [tcl::mathfunc::max {*}$ys] + 40 : $cell_top}]
+        vwire m3 $xr $y1 $y2 $rule(supply_w)
+        if {!$top} {lappend exports [list $net $xr $cell_top 3 up]}
+    }
+
+    if {$top} {
+        foreach net $subckt($name,ports) {
+            if {[dict exists $risers $net]} {
+                set x [dict get $risers $net]
+                set y [tcl::mathfunc::max {*}[dict get $riser_ends $net]]
+                set layer metal3
+            } else {
+                set key [lsearch -inline -regexp [dict keys $extent] ",$net\(#|$\)"]
+                if {$key eq ""} {error "port $net is not drawn"}
+                lassign [split $key ,] j
+                set layer [expr {[llength [dict get [lindex $bands $j] bar]] ? "metal4" : "metal2"}]
+                set x [tcl::mathfunc::min {*}[dict get $extent $key]]
+                set y [dict get $tracks $key]
+            }
+            box values [expr {$x - 30}] [expr {$y - 30}] [expr {$x + 30}] [expr {$y + 30}]
+            label $net c $layer
+        }
+    }
+
+    foreach band $bands {
+        puts [format "%-12s %-8s %-12s %8.2f %8.2f um" $name [dict get $band type] [dict get $band name] \
+            [expr {[dict get $band y0]/200.0}] [expr {[dict get $band y1]/200.0}]]
+    }
+    puts [format "%s: %d parts, %.2f x %.2f um" $name [llength [dict keys $parts]] \
+        [expr {$cell_right/200.0}] [expr {$cell_top/200.0}]]
+    save
+    dict set blocks $name [dict create ring [list 0 0 $cell_right $cell_top] \
+        bbox [list 0 0 $cell_right $cell_top] pins $exports]
 }
 
 # ----------------------------------------------------------------------------
-# Write
+# Build, children first
 # ----------------------------------------------------------------------------
 
-foreach band $bands {
-    if {[dict get $band type] eq "gap"} continue
-    puts [format "%-8s %-12s %8.2f %8.2f um" [dict get $band type] [dict get $band name] \
-        [expr {[dict get $band y0]/200.0}] [expr {[dict get $band y1]/200.0}]]
-}
+read_spice [file join $root circuits frontend.spice]
+set blocks {}
+foreach name [block_order frontend] {draw_block $name}
+
+load frontend
 select top cell
-puts "frontend: [llength $part_order] generated parts, [expr {$cell_right/200.0}] x [expr {$cell_top/200.0}] um"
 writeall force
 gds write frontend.gds
 quit -noprompt

@@ -33,10 +33,10 @@ array set rule {
     supply_w     160
     riser_gap    100
     device_gap   280
-    cap_gap      420
+    cap_gap      340
     cap_clear    300
     feed_pitch   160
-    lane         800
+    rail_out     160
     band_gap     100
     margin       200
     in_w         80
@@ -54,19 +54,20 @@ set supplies {VSS VDD VB}
 # channels would do, the side of its gate contacts, the kind of part it takes
 # (with the body for pmos and resistors) and instance patterns, glob style.
 # NAME:N splits a device into N equal parts and dummy:NAME adds a shorted
-# copy of one of NAME's parts. A channel line keeps that channel for the
-# nets it names, on metal4; at the edge of a block it is left open, and the
-# level above joins its pins. Instances that no row names go into rows of
-# their own kind above the others.
+# copy of one of NAME's parts. A channel line puts the nets it names on
+# metal4 there; at the edge of a block they are left open, and the level
+# above joins their pins. Ports leave a block at the top, or at the bottom
+# when its first line is the channel named ports. Instances that no row
+# names go into rows of their own kind above the others.
 set floorplan {
     frontend {
-        row     drive   up    bottom  block     {XPMP XDRV}
-        row     switch  down  bottom  *         {XSW XSM XSD XCF}
-        channel in_bar  -     -       -         {IN}
+        row     drive   up    bottom  block     {XDRV XPMP}
+        row     switch  up    bottom  *         {XSW XSM XSD XCF}
+        channel in_ch   -     -       -         {IN}
         row     amp     up    bottom  block     {XOTA}
     }
     ota {
-        channel in_bar  -     -       -         {INN}
+        channel ports   -     -       -         {INN}
         row     pair    up    bottom  nmos      {dummy:XNIN XNIN:8 XNREF:8 dummy:XNIN}
         row     ota_n   down  top     *         {XNKA XNKB XNT XNCA XNCB XNA XNB XRA XRB XNIFE XNBP
                                                  XNBPC XNBNC}
@@ -75,24 +76,33 @@ set floorplan {
         row     ota_cap down  top     cap       {XC*}
     }
     vb_shift {
-        row     in_n    up    top     nmos      {XINN XDLN}
-        row     in_p    up    top     pmos:VDD  {XINP XDLP}
-        row     couple  up    top     cap       {XCG XCGB}
-        row     restore up    top     pmos:VB   {XRG XRGB}
+        channel ports   -     -       -         {}
+        row     invert  down  top     *         {XINN XDLN XINP XDLP}
+        row     restore down  top     *         {XCGB XCG XRG XRGB}
     }
     vb_gate {
-        row     shift   up    bottom  block     {XSH}
-        row     pull_n  up    top     nmos      {XNC XND}
-        row     pull_p  up    top     pmos:VB   {XPU XPC}
+        channel ports   -     -       -         {}
+        row     drive   down  bottom  *         {XND XNC XSH XPU XPC}
     }
     vb_pump {
-        row     phase_n up    top     nmos      {XK1N XK2N XK3N XNA XNB XDC}
-        row     phase_p up    top     pmos:VDD  {XK1P XK2P XK3P}
+        row     bias    down  top     *         {XBN XGN1 XGN2 XVN XBP XGP XVP}
+        row     phase   up    top     *         {XK1N XK2N XK3N XK1P XK2P XK3P}
         row     pump    up    top     cap       {XCP1 XCP2}
-        row     pass    up    top     pmos:VB   {XTA XTB XCL}
-        row     bias_n  up    top     nmos      {XBN XGN1 XGN2 XVN}
-        row     bias_p  up    top     pmos:VDD  {XBP XGP XVP}
-        row     store   up    top     cap       {XCRES XCG XCV}
+        row     pass    down  top     *         {XNA XNB XDC XTA XTB XCL}
+        row     store   down  top     cap       {XCRES XCG XCV}
+    }
+    reset_driver {
+        row     bias    down  top     *         {XNRB XNRBC XNIH XNIL XNVT XNVP XNVN XNVC XMRH XMRL:2
+                                                 XPVM XPVO XPRB XPIH XPIL XPHR XPLR XCVR XCHG XCLG}
+        row     clock   up    top     *         {XI1N XI2N XS1N XS1I XI3N XS3N XS3I XI6N
+                                                 XI1P XI2P XS1P XI3P XS3P XI6P XCS1 XCS3}
+        row     late    up    top     *         {XS2N XS2I XSTN XL1N XL5N XL6N XL2N XL3N XL4N
+                                                 XS2P XSTP XL1P XL5P XL6P XL2P XL3P XL4P XCS2}
+        row     pulse   up    top     *         {XWAN XWBN XPAN XPBN XPCN XK1N XK2N XKAN XKBN XDAN XDBN
+                                                 XWAP XWBP XPAP XPBP XPCP XK1P XK2P XKAP XKBP XDAP XDBP}
+        row     shift   up    bottom  *         {XSKP XSLK XMKP XMLK XDLK XSDC XSHS XSH XSHD XCSV}
+        row     out     up    bottom  *         {XMFC XMFE XMRC XMRE XMRF XMRI XDPC XDPD
+                                                 XMPU XMFD XMPS XDPU XDPK XCRMP XGW}
     }
 }
 
@@ -704,7 +714,8 @@ proc part_extent {name} {
     return [list [expr {$by2 - $reference}] [expr {$reference - $by1}]]
 }
 
-# terminals of a part with the side they must leave by ("" for either)
+# terminals of a part, its body rail among them, with the side they must
+# leave by ("" for either)
 proc part_terminals {name} {
     global parts
     set part [dict get $parts $name]
@@ -715,8 +726,7 @@ proc part_terminals {name} {
                 list [dict get $part map [lindex $pin 0]] [lindex $pin 4]
             }]]
         }
-        cap - res {set nets [lrange $nets 0 1]}
-        default {set nets [lrange $nets 0 2]}
+        cap {set nets [lrange $nets 0 1]}
     }
     return [lmap net $nets {list $net ""}]
 }
@@ -752,8 +762,6 @@ proc channel_of {i net} {
     }
     set up [neighbour $i up]
     set down [neighbour $i down]
-    if {$up >= 0 && [llength [dict get [lindex $bands $up] bar]]} {set up -1}
-    if {$down >= 0 && [llength [dict get [lindex $bands $down] bar]]} {set down -1}
     set above [expr {$up >= 0 && [wanted [expr {$i + 2}] $net]}]
     set below [expr {$down >= 0 && [wanted [expr {$i - 2}] $net]}]
     if {$above && !$below} {return $up}
@@ -763,6 +771,14 @@ proc channel_of {i net} {
     if {$j < 0} {set j [expr {$side eq "up" ? $down : $up}]}
     if {$j < 0} {error "row [dict get [lindex $bands $i] name] has no channel for $net"}
     return $j
+}
+
+# whether a net runs on metal4 in channel j, and whether it leaves the block
+# there
+proc on_bar {j net} {expr {$net in [dict get [lindex $::bands $j] bar]}}
+
+proc open_pin {j net} {
+    expr {[on_bar $j $net] && ($j == 0 || $j == [llength $::bands] - 1)}
 }
 
 proc terminal_channel {i net side} {
@@ -809,25 +825,19 @@ proc add_net {j net} {
 # Placement along the rows
 # ----------------------------------------------------------------------------
 
-# x offset of every part; rings are a device gap apart, and the lane at the
-# left is kept for nets that cross a bar inside the block
+# x offset of every part; rings are a device gap apart
 proc place_along_rows {} {
-    global bands parts offsets right rule lane
-    set lane 0
-    for {set i 1} {$i < [llength $bands] - 1} {incr i} {
-        if {[llength [dict get [lindex $bands $i] bar]]} {set lane $rule(lane)}
-    }
+    global bands parts offsets right rule
     set offsets {}
     set right 0
     foreach band $bands {
         if {[dict get $band type] ne "row"} continue
-        set x [expr {$rule(margin) + $lane + 2*$rule(pin_out) + 100}]
+        set x [expr {$rule(margin) + 2*$rule(pin_out) + 100}]
         set gap 0
-        set kinds {}
-        foreach name [dict get $band members] {
+        set members [dict get $band members]
+        foreach name $members next [lrange $members 1 end] {
             # metal3 keeps 1.34 um from a MIM capacitor's plate
             set kind [dict get $parts $name kind]
-            lappend kinds $kind
             set cap [expr {$kind eq "cap"}]
             if {$cap} {set gap [expr {max($gap, $rule(cap_gap))}]}
             incr x $gap
@@ -835,29 +845,63 @@ proc place_along_rows {} {
             dict set offsets $name [expr {$x - $rx1}]
             set x [expr {$rx2 + $x - $rx1}]
             set gap [expr {$cap ? $rule(cap_gap) : $rule(device_gap)}]
-        }
-        if {"block" in $kinds && ("nmos" in $kinds || "pmos" in $kinds || "res" in $kinds)} {
-            error "row [dict get $band name] mixes blocks with devices, whose rails would cross them"
+            if {[run_ends $name $next]} {incr x [expr {$rule(pin_out) + $rule(rail_out)}]}
         }
         incr x $gap
         set right [expr {max($right, $x)}]
     }
 }
 
-# pins of a row, drawn for real only once the row has its height
+# whether a part ends a run of devices on one body, whose rails are joined
+proc run_ends {name next} {
+    global parts
+    set part [dict get $parts $name]
+    if {[dict get $part kind] ni {nmos pmos res}} {return 0}
+    if {$next eq "" || [dict get $parts $next kind] ni {nmos pmos res}} {return 1}
+    expr {[lindex [dict get $part nets] end] ne [lindex [dict get $parts $next nets] end]}
+}
+
+# Pins of a row, drawn for real only once the row has its height. The body
+# rails of a run of devices join in metal1 and leave by one pin at its right.
 proc row_pins {i yref} {
-    global bands offsets
+    global bands parts offsets rule
     set pins {}
-    foreach name [dict get [lindex $bands $i] members] {
+    set run {}
+    set members [dict get [lindex $bands $i] members]
+    foreach name $members next [concat [lrange $members 1 end] {{}}] {
         set tx [dict get $offsets $name]
         set ty [expr {$yref - [part_reference $name]}]
-        foreach pin [draw_part $name $tx $ty] {
-            lassign $pin net x ys from side
-            set j [terminal_channel $i $net $side]
-            lappend pins [list $j [expr {$i > $j ? "above" : "below"} ] $net $x $ys $from]
+        lappend pins {*}[draw_part $name $tx $ty]
+        if {[dict get $parts $name kind] in {nmos pmos res}} {lappend run $name}
+        if {![run_ends $name $next]} continue
+        set rails {}
+        set wells {}
+        foreach part $run {
+            set g [dict get $parts $part geometry]
+            set tx [dict get $offsets $part]
+            set ty [expr {$yref - [part_reference $part]}]
+            lappend rails [shift [dict get $g rail] $tx $ty]
+            set body [lindex [dict get $parts $part nets] end]
+            if {[dict get $parts $part kind] eq "pmos" || $body ne "VSS"} {
+                lappend wells [shift [dict get $g bbox] $tx $ty]
+            }
         }
+        if {[llength $wells]} {paint_box nwell {*}[bbox_union $wells]}
+        lassign [bbox_union $rails] x1 y1 x2 y2
+        if {$y2 - $y1 > 100} {error "row [dict get [lindex $bands $i] name] has rails at several heights"}
+        lassign [dict get $parts $part geometry ring] - - x2
+        set x [expr {$x2 + $tx + $rule(pin_out) + $rule(rail_out)}]
+        set y [expr {($y1 + $y2)/2}]
+        paint_box m1 $x1 $y1 [expr {$x + 36}] $y2
+        via 1 $x $y
+        lappend pins [list $body $x $y 2 ""]
+        set run {}
     }
-    return $pins
+    return [lmap pin $pins {
+        lassign $pin net x ys from side
+        set j [terminal_channel $i $net $side]
+        list $j [expr {$i > $j ? "above" : "below"}] $net $x $ys $from
+    }]
 }
 
 # ----------------------------------------------------------------------------
@@ -886,12 +930,25 @@ proc free_place {rows want} {
     error "rows $rows have no room for a feedthrough near $want"
 }
 
-# a place in channel j clear of every pin there, near x
-proc clear_place {j want extra} {
+# A place for a stub in channel j clear of every other net's pins: one of
+# the net's own pins, which the stub then continues, or a free place near
+# the middle of them.
+proc stub_place {j net} {
     global all_pins rule
-    set blocks $extra
+    set blocks {}
+    set own {}
     foreach pin $all_pins {
-        if {[lindex $pin 0] == $j} {lappend blocks [lindex $pin 3]}
+        lassign $pin k side other x
+        if {$k != $j} continue
+        if {$other eq $net} {lappend own $x} else {lappend blocks $x}
+    }
+    set want [lindex [lsort -integer $own] [expr {[llength $own]/2}]]
+    foreach x [lsort -integer -command [list by_distance $want] $own] {
+        set clear 1
+        foreach block $blocks {
+            if {abs($block - $x) < $rule(feed_pitch)} {set clear 0; break}
+        }
+        if {$clear} {return $x}
     }
     for {set step 0} {$step < 8000} {incr step} {
         set x [expr {$want + ($step % 2 ? 1 : -1)*($step/2)*20}]
@@ -902,8 +959,10 @@ proc clear_place {j want extra} {
         }
         if {$clear} {return $x}
     }
-    error "channel $j has no room near $want"
+    error "channel $j has no room for a stub of $net"
 }
+
+proc by_distance {want a b} {expr {abs($a - $want) - abs($b - $want)}}
 
 # A net other than a supply that reaches several channels crosses the rows
 # between them on metal3, at the free place nearest the middle of its pins.
@@ -915,13 +974,13 @@ proc feedthroughs {} {
     set centres {}
     foreach pin $all_pins {
         lassign $pin j side net x
-        if {$net in $supplies || [llength [dict get [lindex $bands $j] bar]]} continue
+        if {$net in $supplies || [open_pin $j $net]} continue
         dict lappend spans $net $j
         dict lappend centres $net $x
     }
     dict for {net side} $exits {
         set j [expr {$side eq "up" ? $band_count - 1 : 0}]
-        if {[dict exists $spans $net] && ![llength [dict get [lindex $bands $j] bar]]} {
+        if {[dict exists $spans $net] && ![on_bar $j $net]} {
             dict lappend spans $net $j
         }
     }
@@ -943,8 +1002,6 @@ proc feedthroughs {} {
         }
     }
 
-    # A bar is crossed straight, in the lane left of the rows, from the row
-    # below it to the row above.
     set feeds {}
     dict for {net channels} $spans {
         set channels [lsort -integer -unique $channels]
@@ -953,19 +1010,13 @@ proc feedthroughs {} {
         set want [lindex $xs [expr {[llength $xs]/2}]]
         set i [expr {[lindex $channels 0] + 1}]
         while {$i < [lindex $channels end]} {
-            set next [expr {$i + 2}]
-            if {[llength [dict get [lindex $bands [expr {$i + 1}]] bar]]} {
-                set x [free_place [list $i $next] $rule(margin)]
-                set next [expr {$i + 4}]
-            } else {
-                set x [free_place $i $want]
-            }
-            lappend feeds [list $i [expr {$next - 2}] $net $x]
+            set x [free_place $i $want]
+            lappend feeds [list $i $net $x]
             lappend all_pins [list [expr {$i - 1}] above $net $x]
-            lappend all_pins [list [expr {$next - 1}] below $net $x]
+            lappend all_pins [list [expr {$i + 1}] below $net $x]
             add_net [expr {$i - 1}] $net
-            add_net [expr {$next - 1}] $net
-            set i $next
+            add_net [expr {$i + 1}] $net
+            incr i 2
         }
     }
 
@@ -973,9 +1024,8 @@ proc feedthroughs {} {
     dict for {net side} $exits {
         set j [expr {$side eq "up" ? $band_count - 1 : 0}]
         if {$net in $supplies || ![dict exists $spans $net]} continue
-        if {[llength [dict get [lindex $bands $j] bar]]} continue
-        set xs [lsort -integer [dict get $centres $net]]
-        set x [clear_place $j [lindex $xs [expr {[llength $xs]/2}]] {}]
+        if {[on_bar $j $net]} continue
+        set x [stub_place $j $net]
         set from [expr {$side eq "up" ? "above" : "below"}]
         lappend stubs [list $j $from $net $x]
         lappend all_pins [list $j $from $net $x]
@@ -992,11 +1042,11 @@ proc feedthroughs {} {
 # and a metal3 join links them.
 proc track_order {j} {
     global bands all_pins rule
-    set nets [dict get [lindex $bands $j] nets]
+    set nets [lmap net [dict get [lindex $bands $j] nets] {if {[open_pin $j $net]} continue; set net}]
     set above {}; set below {}
     foreach pin $all_pins {
         lassign $pin k side net x
-        if {$k == $j} {lappend $side [list $net $x]}
+        if {$k == $j && ![open_pin $j $net]} {lappend $side [list $net $x]}
     }
     set higher {}
     foreach a $above {
@@ -1030,6 +1080,54 @@ proc track_order {j} {
         set left [lsearch -all -inline -not -exact $left $found]
     }
     return [concat $order $last]
+}
+
+# Tracks are packed: a net takes the lowest track above the nets it must
+# clear where no other net's wire overlaps its own. Supplies run on to the
+# risers and split nets keep room for their join.
+proc track_slots {j} {
+    global all_pins order rule supplies
+    set spans {}
+    set above {}; set below {}
+    foreach pin $all_pins {
+        lassign $pin k side net x
+        if {$k != $j || [open_pin $j $net]} continue
+        set name [lindex [split [track_key $j $side $net] ,] 1]
+        dict lappend spans $name $x
+        lappend $side [list $name $x]
+    }
+    set lower {}
+    foreach a $above {
+        foreach b $below {
+            if {[lindex $a 0] ne [lindex $b 0] && abs([lindex $a 1] - [lindex $b 1]) < $rule(track_pitch)} {
+                dict lappend lower [lindex $a 0] [lindex $b 0]
+            }
+        }
+    }
+    set slots {}
+    set used {}
+    foreach name [dict get $order $j] {
+        set net [lindex [split $name #] 0]
+        set xs [dict get $spans $name]
+        set margin [expr {[string match *#* $name] ? 600 : 100}]
+        set x1 [expr {[tcl::mathfunc::min {*}$xs] - $margin}]
+        set x2 [expr {$net in $supplies ? 1e9 : [tcl::mathfunc::max {*}$xs] + $margin}]
+        set slot 0
+        if {[dict exists $lower $name]} {
+            foreach other [dict get $lower $name] {set slot [expr {max($slot, [dict get $slots $other] + 1)}]}
+        }
+        while {1} {
+            set clear 1
+            foreach span [expr {[dict exists $used $slot] ? [dict get $used $slot] : {}}] {
+                if {$x1 < [lindex $span 1] && [lindex $span 0] < $x2} {set clear 0; break}
+            }
+            if {$clear} break
+            incr slot
+        }
+        dict set slots $name $slot
+        dict lappend used $slot [list $x1 $x2]
+    }
+    return $slots
 }
 
 proc track_key {j side net} {
@@ -1074,12 +1172,12 @@ proc join_place {j net} {
 # ----------------------------------------------------------------------------
 
 proc stack_bands {} {
-    global bands parts order tracks cell_top rule
+    global bands parts order slots tracks cell_top rule
     set y $rule(margin)
     for {set i 0} {$i < [llength $bands]} {incr i} {
         set band [lindex $bands $i]
         if {[dict get $band type] eq "channel"} {
-            set count [llength [dict get $order $i]]
+            set count [expr {[dict size [dict get $slots $i]] ? 1 + max(0, [tcl::mathfunc::max {*}[dict values [dict get $slots $i]]]) : 0}]
             dict set band y0 $y
             set y [expr {$y + 200 + max(0, $count - 1)*$rule(track_pitch)}]
             dict set band y1 $y
@@ -1102,16 +1200,15 @@ proc stack_bands {} {
     }
     set cell_top [expr {$y + $rule(margin)}]
 
-    # an open bar ends at the edge of the block
+    # open pins end at the edge of the block
     set tracks {}
     dict for {j names} $order {
         set band [lindex $bands $j]
-        set y [expr {[dict get $band y0] + 100}]
-        if {[llength [dict get $band bar]] && $j == 0} {set y 0}
-        if {[llength [dict get $band bar]] && $j == [llength $bands] - 1} {set y $cell_top}
-        foreach net $names {
-            dict set tracks $j,$net $y
-            set y [expr {$y + $rule(track_pitch)}]
+        dict for {name slot} [dict get $slots $j] {
+            dict set tracks $j,$name [expr {[dict get $band y0] + 100 + $slot*$rule(track_pitch)}]
+        }
+        foreach net [dict get $band bar] {
+            if {[open_pin $j $net]} {dict set tracks $j,$net [expr {$j == 0 ? 0 : $cell_top}]}
         }
     }
 }
@@ -1121,7 +1218,7 @@ proc stack_bands {} {
 # ----------------------------------------------------------------------------
 
 proc draw_block {name} {
-    global block subckt bands parts offsets all_pins feeds stubs exits order tracks joins cell_top \
+    global block subckt bands parts offsets all_pins feeds stubs exits order slots tracks joins cell_top \
         right supplies rule dry blocks
     set top [expr {$name eq "frontend"}]
     set block $name
@@ -1129,12 +1226,11 @@ proc draw_block {name} {
     plan_bands $name
     set band_count [llength $bands]
 
-    # ports leave at the top, or at the bottom through an open bar there
     set exits {}
+    set edge ""
     if {!$top} {
-        foreach port $subckt($name,ports) {
-            dict set exits $port [expr {$port in [dict get [lindex $bands 0] bar] ? "down" : "up"}]
-        }
+        set edge [expr {[dict get [lindex $bands 0] name] eq "ports" ? "down" : "up"}]
+        foreach port $subckt($name,ports) {dict set exits $port $edge}
     }
 
     generate_parts
@@ -1153,6 +1249,8 @@ proc draw_block {name} {
     for {set j 0} {$j < $band_count} {incr j} {
         if {[dict get [lindex $bands $j] type] eq "channel"} {dict set order $j [track_order $j]}
     }
+    set slots {}
+    dict for {j names} $order {dict set slots $j [track_slots $j]}
     stack_bands
 
     set joins {}
@@ -1166,14 +1264,10 @@ proc draw_block {name} {
 
     # place parts and draw their local wiring
     set all_pins {}
-    set rails {}
     for {set i 0} {$i < $band_count} {incr i} {
         set band [lindex $bands $i]
         if {[dict get $band type] ne "row"} continue
         set yref [dict get $band yref]
-        set wells {}
-        set rail_box {}
-        set body {}
         foreach part_name [dict get $band members] {
             set part [dict get $parts $part_name]
             set g [dict get $part geometry]
@@ -1190,33 +1284,15 @@ proc draw_block {name} {
             lassign [box values] bx by
             move to [expr {$bx + $tx - ($ox - $fx)}] [expr {$by + $ty - ($oy - $fy)}]
             select clear
-            if {$kind ne "cap"} {
-                lappend rail_box [shift [dict get $g rail] $tx $ty]
-                lappend body [lindex [dict get $part nets] end]
-            }
-            if {$kind eq "pmos" || ($kind eq "res" && [lindex [dict get $part nets] end] ne "VSS")} {
-                lappend wells [shift [dict get $g bbox] $tx $ty]
-            }
         }
         lappend all_pins {*}[row_pins $i $yref]
-        if {[llength $wells]} {
-            lassign [bbox_union $wells] wx1 wy1 wx2 wy2
-            paint_box nwell $wx1 $wy1 $wx2 $wy2
-        }
-        if {[llength $rail_box]} {
-            if {[llength [lsort -unique $body]] != 1} {error "row [dict get $band name] mixes bodies $body"}
-            lassign [bbox_union $rail_box] - ay1 - ay2
-            lappend rails [list [lindex $body 0] [lindex $rail_box 0 0] $ay1 $ay2]
-        }
     }
 
     foreach feed $feeds {
-        lassign $feed first last net x
-        set y1 [expr {([dict get [lindex $bands $first] y0] + [dict get [lindex $bands $first] y1])/2}]
-        set y2 [expr {([dict get [lindex $bands $last] y0] + [dict get [lindex $bands $last] y1])/2}]
-        vwire m3 $x $y1 $y2 $rule(pin_w)
-        lappend all_pins [list [expr {$first - 1}] above $net $x $y1 3]
-        lappend all_pins [list [expr {$last + 1}] below $net $x $y2 3]
+        lassign $feed i net x
+        set y [expr {([dict get [lindex $bands $i] y0] + [dict get [lindex $bands $i] y1])/2}]
+        lappend all_pins [list [expr {$i - 1}] above $net $x $y 3]
+        lappend all_pins [list [expr {$i + 1}] below $net $x $y 3]
     }
     set exports {}
     foreach stub $stubs {
@@ -1231,7 +1307,7 @@ proc draw_block {name} {
     set risers {}
     set rx [expr {$right + $rule(margin)}]
     foreach net $supplies {
-        if {[lsearch -index 2 $all_pins $net] < 0 && [lsearch -index 0 $rails $net] < 0} continue
+        if {[lsearch -index 2 $all_pins $net] < 0} continue
         set half [expr {$rule(supply_w)/2}]
         dict set risers $net [expr {$rx + $half}]
         set rx [expr {$rx + 2*$half + $rule(riser_gap)}]
@@ -1246,8 +1322,8 @@ proc draw_block {name} {
         lassign $pin j side net x span from
         set key [track_key $j $side $net]
         set ty [dict get $tracks $key]
-        set bar [llength [dict get [lindex $bands $j] bar]]
-        set open [expr {$bar && ($j == 0 || $j == $band_count - 1)}]
+        set bar [on_bar $j $net]
+        set open [open_pin $j $net]
         set near ""
         if {[dict exists $landed $key]} {
             foreach other [dict get $landed $key] {
@@ -1293,7 +1369,7 @@ proc draw_block {name} {
         set ty [dict get $tracks $key]
         set x1 [expr {[tcl::mathfunc::min {*}$xs] - 40}]
         set x2 [expr {[tcl::mathfunc::max {*}$xs] + 40}]
-        if {[llength [dict get [lindex $bands $j] bar]]} {
+        if {[on_bar $j $net]} {
             hwire m4 $x1 $x2 $ty $rule(in_w)
             continue
         }
@@ -1314,23 +1390,15 @@ proc draw_block {name} {
         vwire m3 $xj [dict get $tracks $j,$net#below] [dict get $tracks $j,$net#above] $rule(pin_w)
     }
 
-    # body rails
-    foreach rail $rails {
-        lassign $rail net x ay1 ay2
-        set xr [dict get $risers $net]
-        paint_box m1 [expr {$x - 100}] $ay1 [expr {$xr + 40}] $ay2
-        set y [expr {($ay1 + $ay2)/2}]
-        stack $xr $y 1 3
-        dict lappend riser_ends $net $y
-    }
-
-    # a child block's supplies leave at the top of its risers
+    # a child block's supplies leave by its risers, at the edge of its ports
     dict for {net xr} $risers {
         set ys [dict get $riser_ends $net]
         set y1 [expr {[tcl::mathfunc::min {*}$ys] - 40}]
-        set y2 [expr {$top ? [tcl::mathfunc::max {*}$ys] + 40 : $cell_top}]
+        set y2 [expr {[tcl::mathfunc::max {*}$ys] + 40}]
+        if {$edge eq "up"} {set y2 $cell_top}
+        if {$edge eq "down"} {set y1 0}
         vwire m3 $xr $y1 $y2 $rule(supply_w)
-        if {!$top} {lappend exports [list $net $xr $cell_top 3 up]}
+        if {!$top} {lappend exports [list $net $xr [expr {$edge eq "up" ? $cell_top : 0}] 3 $edge]}
     }
 
     if {$top} {
@@ -1343,7 +1411,7 @@ proc draw_block {name} {
                 set key [lsearch -inline -regexp [dict keys $extent] ",$net\(#|$\)"]
                 if {$key eq ""} {error "port $net is not drawn"}
                 lassign [split $key ,] j
-                set layer [expr {[llength [dict get [lindex $bands $j] bar]] ? "metal4" : "metal2"}]
+                set layer [expr {[on_bar $j $net] ? "metal4" : "metal2"}]
                 set x [tcl::mathfunc::min {*}[dict get $extent $key]]
                 set y [dict get $tracks $key]
             }

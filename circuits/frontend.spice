@@ -29,12 +29,5 @@ XDRV   VDD  VSS  CLK  VREF IFE  VB   VCAS PHI  PHW  PHD  reset_driver
 * boosted rail and cascode bias
 XPMP   VDD  VSS  CLK  IFE  VB   VCAS vb_pump
 
-* PHI runs clear of IN; the last term is its shielded crossing
-Cw_in     IN   VSS  5f     $ wire estimate
-Cw_out    OUT  VSS  5f     $ wire estimate
-Cw_phi    PHI  VSS  2f     $ wire estimate
-Cw_phw    PHW  VSS  2f     $ wire estimate
-Cw_phd    PHD  VSS  2f     $ wire estimate
-Cw_phi_in PHI  IN   0.01f  $ wire estimate
 
 .ends frontend

@@ -496,6 +496,7 @@ proc plan_bands {name} {
             }
             set members [lappend order [lindex $members end]]
         }
+        if {![llength $members]} continue
         lappend stack [dict create type row name $band side $side gates $gates members $members]
     }
 
@@ -914,7 +915,7 @@ proc free_place {rows want} {
     foreach i $rows {
         if {[dict exists $taken $i]} {lappend places {*}[dict get $taken $i]}
     }
-    for {set step 0} {$step < 4000} {incr step} {
+    for {set step 0} {$step < 40000} {incr step} {
         set x [expr {$want + ($step % 2 ? 1 : -1)*($step/2)*20}]
         if {$x < $rule(margin)} continue
         set clear 1
@@ -950,7 +951,7 @@ proc stub_place {j net} {
         }
         if {$clear} {return $x}
     }
-    for {set step 0} {$step < 8000} {incr step} {
+    for {set step 0} {$step < 40000} {incr step} {
         set x [expr {$want + ($step % 2 ? 1 : -1)*($step/2)*20}]
         if {$x < $rule(margin)} continue
         set clear 1
@@ -1155,7 +1156,7 @@ proc join_place {j net} {
         if {[string match $j,* $key]} {lappend blocks $x}
     }
     set want [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs])/2}]
-    for {set step 0} {$step < 8000} {incr step} {
+    for {set step 0} {$step < 40000} {incr step} {
         set x [expr {$want + ($step % 2 ? 1 : -1)*($step/2)*20}]
         if {$x < $rule(margin)} continue
         set clear 1

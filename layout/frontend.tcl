@@ -53,8 +53,8 @@ set supplies {VSS VDD VB}
 # two rows and at both ends. A row gives the side a pin takes when both
 # channels would do, the side of its gate contacts, the kind of part it takes
 # (with the body for pmos and resistors) and instance patterns, glob style.
-# NAME:N splits a device into N equal parts and dummy:NAME adds a shorted
-# copy of one of NAME's parts. A channel line puts the nets it names on
+# NAME:N splits a device into N equal parts (NAME:N:K places the next K of
+# them) and dummy:NAME adds a shorted copy of one of NAME's parts. A channel line puts the nets it names on
 # metal4 there; at the edge of a block they are left open, and the level
 # above joins their pins. Ports leave a block at the top, or at the bottom
 # when its first line is the channel named ports. Instances that no row
@@ -106,6 +106,9 @@ set floorplan {
     }
 }
 
+# subcircuits whose parts go into the parent's rows
+set inline {}
+
 # order of the input pair halves along a row named pair (A first pattern)
 set centroid {A B B A A B B A A B B A A B B A}
 
@@ -147,9 +150,11 @@ proc read_spice {file} {
     }
 }
 
-# instances of a subcircuit: name -> model, nets and parameters
+# Instances of a subcircuit: name -> model, nets and parameters. An inline
+# subcircuit is replaced by its own instances, named INST/NAME, so that its
+# parts are placed in the parent's rows.
 proc instances {name} {
-    global subckt
+    global subckt inline
     set result {}
     foreach words $subckt($name,body) {
         set nodes {}
@@ -162,8 +167,21 @@ proc instances {name} {
                 lappend nodes $word
             }
         }
-        dict set result [lindex $words 0] \
-            [dict create model [lindex $nodes end] nets [lrange $nodes 0 end-1] params $params]
+        set inst [lindex $words 0]
+        set model [lindex $nodes end]
+        set nets [lrange $nodes 0 end-1]
+        if {$model ni $inline} {
+            dict set result $inst [dict create model $model nets $nets params $params]
+            continue
+        }
+        set map {}
+        foreach port $subckt($model,ports) net $nets {dict set map $port $net}
+        dict for {child device} [instances $model] {
+            dict set device nets [lmap net [dict get $device nets] {
+                expr {[dict exists $map $net] ? [dict get $map $net] : "$inst/$net"}
+            }]
+            dict set result $inst/$child $device
+        }
     }
     return $result
 }
@@ -425,7 +443,7 @@ proc make_part {name device count dummy gates} {
 proc cell_name {name} {string map {/ _ : _} $::block/$name}
 
 proc expand_pattern {pattern filter gates} {
-    global devices placed parts
+    global devices placed parts parts_taken
     if {[regexp {^dummy:(.*)} $pattern -> base]} {
         set index 0
         while {[dict exists $parts dummy$index/$base]} {incr index}
@@ -434,22 +452,28 @@ proc expand_pattern {pattern filter gates} {
         return [list $name]
     }
     set count 1
-    regexp {^(.*):(\d+)$} $pattern -> pattern count
+    set take ""
+    regexp {^(.*):(\d+)(?::(\d+))?$} $pattern -> pattern count take
+    if {$take eq ""} {set take $count}
     set names {}
     foreach name [lsort [dict keys $devices]] {
         set device [dict get $devices $name]
         if {![string match $pattern $name] || $name in $placed} continue
         if {![string match $filter [group_of $device]]} continue
-        lappend placed $name
         if {$count == 1} {
+            lappend placed $name
             make_part $name $device 1 0 $gates
             lappend names $name
-        } else {
-            for {set i 0} {$i < $count} {incr i} {
-                make_part $name:$i $device $count 0 $gates
-                lappend names $name:$i
-            }
+            continue
         }
+        set first [expr {[dict exists $parts_taken $name] ? [dict get $parts_taken $name] : 0}]
+        set last [expr {min($first + $take, $count)}]
+        for {set i $first} {$i < $last} {incr i} {
+            make_part $name:$i $device $count 0 $gates
+            lappend names $name:$i
+        }
+        dict set parts_taken $name $last
+        if {$last == $count} {lappend placed $name}
     }
     return $names
 }
@@ -458,7 +482,7 @@ proc dummy_split {base} {
     global plan
     foreach {type name side gates filter patterns} $plan {
         foreach pattern $patterns {
-            if {[regexp {^(.*):(\d+)$} $pattern -> device count] && $device eq $base} {return $count}
+            if {[regexp {^(.*):(\d+)} $pattern -> device count] && $device eq $base} {return $count}
         }
     }
     return 1
@@ -469,12 +493,13 @@ proc dummy_split {base} {
 # ----------------------------------------------------------------------------
 
 proc plan_bands {name} {
-    global floorplan plan devices parts part_order placed bands centroid rule
+    global floorplan plan devices parts part_order placed parts_taken bands centroid rule
     set devices [instances $name]
     set plan [expr {[dict exists $floorplan $name] ? [dict get $floorplan $name] : {}}]
     set parts {}
     set part_order {}
     set placed {}
+    set parts_taken {}
 
     set stack {}
     foreach {type band side gates filter patterns} $plan {
@@ -690,11 +715,29 @@ proc draw_part {name tx ty} {
 }
 
 # The reference height of a part: the top of its ring, or the bottom in a
-# row with the gates at the bottom.
+# row with the gates at the bottom. A child block lines up by the edge its
+# ports leave from.
 proc part_reference {name} {
     global parts
     lassign [dict get $parts $name geometry ring] - ry1 - ry2
-    expr {[dict get $parts $name gates] eq "bottom" ? $ry1 : $ry2}
+    expr {[part_align $name] eq "bottom" ? $ry1 : $ry2}
+}
+
+proc part_align {name} {
+    global parts
+    set part [dict get $parts $name]
+    if {[dict get $part kind] eq "block"} {
+        return [expr {[dict get $part geometry edge] eq "down" ? "bottom" : "top"}]
+    }
+    expr {[dict get $part gates] eq "bottom" ? "bottom" : "top"}
+}
+
+# where a part of row i goes, once the row has its height
+proc part_y {i name} {
+    set band [lindex $::bands $i]
+    set align [part_align $name]
+    set y [expr {[dict exists $band $align] ? [dict get $band $align] : 0}]
+    expr {$y - [part_reference $name]}
 }
 
 # how far a part reaches above and below its reference height
@@ -864,15 +907,14 @@ proc run_ends {name next} {
 
 # Pins of a row, drawn for real only once the row has its height. The body
 # rails of a run of devices join in metal1 and leave by one pin at its right.
-proc row_pins {i yref} {
+proc row_pins {i} {
     global bands parts offsets rule
     set pins {}
     set run {}
     set members [dict get [lindex $bands $i] members]
     foreach name $members next [concat [lrange $members 1 end] {{}}] {
         set tx [dict get $offsets $name]
-        set ty [expr {$yref - [part_reference $name]}]
-        lappend pins {*}[draw_part $name $tx $ty]
+        lappend pins {*}[draw_part $name $tx [part_y $i $name]]
         if {[dict get $parts $name kind] in {nmos pmos res}} {lappend run $name}
         if {![run_ends $name $next]} continue
         set rails {}
@@ -880,7 +922,7 @@ proc row_pins {i yref} {
         foreach part $run {
             set g [dict get $parts $part geometry]
             set tx [dict get $offsets $part]
-            set ty [expr {$yref - [part_reference $part]}]
+            set ty [part_y $i $part]
             lappend rails [shift [dict get $g rail] $tx $ty]
             set body [lindex [dict get $parts $part nets] end]
             if {[dict get $parts $part kind] eq "pmos" || $body ne "VSS"} {
@@ -1183,18 +1225,31 @@ proc stack_bands {} {
             set y [expr {$y + 200 + max(0, $count - 1)*$rule(track_pitch)}]
             dict set band y1 $y
         } else {
-            # metal3 keeps 1.34 um from a MIM capacitor's plate
-            set above 0; set below 0; set gap $rule(band_gap)
+            # Parts line up at the top or the bottom of the row by their
+            # reference heights. Metal3 keeps 1.34 um from a MIM plate.
+            array set reach {top,up 0 top,down 0 bottom,up 0 bottom,down 0}
+            set gap $rule(band_gap)
             foreach name [dict get $band members] {
                 lassign [part_extent $name] up down
-                set above [expr {max($above, $up)}]
-                set below [expr {max($below, $down)}]
+                set align [part_align $name]
+                set reach($align,up) [expr {max($reach($align,up), $up)}]
+                set reach($align,down) [expr {max($reach($align,down), $down)}]
                 if {[dict get $parts $name kind] eq "cap"} {set gap $rule(cap_clear)}
+            }
+            set height 0
+            foreach name [dict get $band members] {
+                lassign [part_extent $name] up down
+                if {[part_align $name] eq "top"} {
+                    set height [expr {max($height, $reach(top,up) + $down)}]
+                } else {
+                    set height [expr {max($height, $reach(bottom,down) + $up)}]
+                }
             }
             set y [expr {$y + $gap}]
             dict set band y0 $y
-            dict set band yref [expr {$y + $below}]
-            set y [expr {$y + $below + $above + $gap}]
+            dict set band bottom [expr {$y + $reach(bottom,down)}]
+            dict set band top [expr {$y + $height - $reach(top,up)}]
+            set y [expr {$y + $height + $gap}]
             dict set band y1 $y
         }
         lset bands $i $band
@@ -1241,7 +1296,7 @@ proc draw_block {name} {
     set dry 1
     set all_pins {}
     for {set i 0} {$i < $band_count} {incr i} {
-        if {[dict get [lindex $bands $i] type] eq "row"} {lappend all_pins {*}[row_pins $i 0]}
+        if {[dict get [lindex $bands $i] type] eq "row"} {lappend all_pins {*}[row_pins $i]}
     }
     set dry 0
     feedthroughs
@@ -1268,12 +1323,11 @@ proc draw_block {name} {
     for {set i 0} {$i < $band_count} {incr i} {
         set band [lindex $bands $i]
         if {[dict get $band type] ne "row"} continue
-        set yref [dict get $band yref]
         foreach part_name [dict get $band members] {
             set part [dict get $parts $part_name]
             set g [dict get $part geometry]
             set tx [dict get $offsets $part_name]
-            set ty [expr {$yref - [part_reference $part_name]}]
+            set ty [part_y $i $part_name]
             set kind [dict get $part kind]
             if {$kind eq "block"} {
                 getcell [block_cell [dict get $part model]] child 0 0 parent $tx $ty
@@ -1286,7 +1340,7 @@ proc draw_block {name} {
             move to [expr {$bx + $tx - ($ox - $fx)}] [expr {$by + $ty - ($oy - $fy)}]
             select clear
         }
-        lappend all_pins {*}[row_pins $i $yref]
+        lappend all_pins {*}[row_pins $i]
     }
 
     foreach feed $feeds {
@@ -1332,7 +1386,7 @@ proc draw_block {name} {
             }
         }
         if {$near ne "" && !$open} {
-            paint_box m3 [expr {min($x,$near) - 42}] [expr {$ty - 42}] [expr {max($x,$near) + 42}] [expr {$ty + 42}]
+            paint_box m3 [expr {min($x,$near) - 38}] [expr {$ty - 33}] [expr {max($x,$near) + 38}] [expr {$ty + 33}]
         }
         if {$from == 4} {
             lassign $span y1 y2
@@ -1429,7 +1483,7 @@ proc draw_block {name} {
         [expr {$cell_right/200.0}] [expr {$cell_top/200.0}]]
     save
     dict set blocks $name [dict create ring [list 0 0 $cell_right $cell_top] \
-        bbox [list 0 0 $cell_right $cell_top] pins $exports]
+        bbox [list 0 0 $cell_right $cell_top] pins $exports edge $edge]
 }
 
 # ----------------------------------------------------------------------------

@@ -8,9 +8,9 @@
 # block stacks rows of devices and child blocks between wiring channels. Each
 # terminal drops a metal3 pin into a channel beside its row, each net has a
 # metal2 track in that channel, nets that span channels cross the rows on
-# metal3 feedthroughs, and supplies meet on metal3 risers at the right. A
-# block's ports leave its top channel on metal3 stubs, and its supplies at
-# the top of its risers.
+# metal3 feedthroughs. A block's ports, its supplies among them, leave its
+# outer channel on metal3 stubs. In the top cell the supplies meet on
+# metal3 risers at the right instead.
 
 set root  [file normalize [file join [file dirname [info script]] ..]]
 set build [file join $root build layout]
@@ -37,6 +37,7 @@ array set rule {
     cap_clear    300
     feed_pitch   160
     rail_out     160
+    join_room    500
     band_gap     100
     margin       200
     in_w         80
@@ -1011,13 +1012,13 @@ proc by_distance {want a b} {expr {abs($a - $want) - abs($b - $want)}}
 # between them on metal3, at the free place nearest the middle of its pins.
 # A port leaves by a stub from its track in the outer channel on its side.
 proc feedthroughs {} {
-    global all_pins bands parts offsets taken feeds stubs exits supplies rule
+    global all_pins bands parts offsets taken feeds stubs exits risen rule
     set band_count [llength $bands]
     set spans {}
     set centres {}
     foreach pin $all_pins {
         lassign $pin j side net x
-        if {$net in $supplies || [open_pin $j $net]} continue
+        if {$net in $risen || [open_pin $j $net]} continue
         dict lappend spans $net $j
         dict lappend centres $net $x
     }
@@ -1066,7 +1067,7 @@ proc feedthroughs {} {
     set stubs {}
     dict for {net side} $exits {
         set j [expr {$side eq "up" ? $band_count - 1 : 0}]
-        if {$net in $supplies || ![dict exists $spans $net]} continue
+        if {![dict exists $spans $net]} continue
         if {[on_bar $j $net]} continue
         set x [stub_place $j $net]
         set from [expr {$side eq "up" ? "above" : "below"}]
@@ -1129,14 +1130,14 @@ proc track_order {j} {
 # clear where no other net's wire overlaps its own. Supplies run on to the
 # risers and split nets keep room for their join.
 proc track_slots {j} {
-    global all_pins order rule supplies
+    global all_pins order rule risen
     set spans {}
     set above {}; set below {}
     foreach pin $all_pins {
         lassign $pin k side net x
         if {$k != $j || [open_pin $j $net]} continue
         set name [lindex [split [track_key $j $side $net] ,] 1]
-        dict lappend spans $name $x
+        dict lappend spans $net $x
         lappend $side [list $name $x]
     }
     set lower {}
@@ -1151,10 +1152,10 @@ proc track_slots {j} {
     set used {}
     foreach name [dict get $order $j] {
         set net [lindex [split $name #] 0]
-        set xs [dict get $spans $name]
-        set margin [expr {[string match *#* $name] ? 600 : 100}]
+        set xs [dict get $spans $net]
+        set margin [expr {[string match *#* $name] ? $rule(join_room) + 100 : 100}]
         set x1 [expr {[tcl::mathfunc::min {*}$xs] - $margin}]
-        set x2 [expr {$net in $supplies ? 1e9 : [tcl::mathfunc::max {*}$xs] + $margin}]
+        set x2 [expr {$net in $risen ? 1e9 : [tcl::mathfunc::max {*}$xs] + $margin}]
         set slot 0
         if {[dict exists $lower $name]} {
             foreach other [dict get $lower $name] {set slot [expr {max($slot, [dict get $slots $other] + 1)}]}
@@ -1197,10 +1198,13 @@ proc join_place {j net} {
     dict for {key x} $joins {
         if {[string match $j,* $key]} {lappend blocks $x}
     }
-    set want [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs])/2}]
+    # the join stays within the room that track packing kept for it
+    set x1 [expr {[tcl::mathfunc::min {*}$xs] - $rule(join_room)}]
+    set x2 [expr {[tcl::mathfunc::max {*}$xs] + $rule(join_room)}]
+    set want [expr {($x1 + $x2)/2}]
     for {set step 0} {$step < 40000} {incr step} {
         set x [expr {$want + ($step % 2 ? 1 : -1)*($step/2)*20}]
-        if {$x < $rule(margin)} continue
+        if {$x < max($x1, $rule(margin)) || $x > $x2} continue
         set clear 1
         foreach block $blocks {
             if {abs($block - $x) < $rule(feed_pitch)} {set clear 0; break}
@@ -1275,8 +1279,9 @@ proc stack_bands {} {
 
 proc draw_block {name} {
     global block subckt bands parts offsets all_pins feeds stubs exits order slots tracks joins cell_top \
-        right supplies rule dry blocks
+        right supplies risen rule dry blocks
     set top [expr {$name eq "frontend"}]
+    set risen [expr {$top ? $supplies : {}}]
     set block $name
     load [block_cell $name] -silent
     plan_bands $name
@@ -1312,7 +1317,7 @@ proc draw_block {name} {
     set joins {}
     dict for {j names} $order {
         foreach net $names {
-            if {[regexp {^(.*)#below$} $net -> base] && $base ni $supplies} {
+            if {[regexp {^(.*)#below$} $net -> base] && $base ni $risen} {
                 dict set joins $j,$base [join_place $j $base]
             }
         }
@@ -1361,7 +1366,7 @@ proc draw_block {name} {
     set right [expr {max($right, [tcl::mathfunc::max {*}[lmap pin $all_pins {lindex $pin 3}]] + 200)}]
     set risers {}
     set rx [expr {$right + $rule(margin)}]
-    foreach net $supplies {
+    foreach net $risen {
         if {[lsearch -index 2 $all_pins $net] < 0} continue
         set half [expr {$rule(supply_w)/2}]
         dict set risers $net [expr {$rx + $half}]
@@ -1445,15 +1450,9 @@ proc draw_block {name} {
         vwire m3 $xj [dict get $tracks $j,$net#below] [dict get $tracks $j,$net#above] $rule(pin_w)
     }
 
-    # a child block's supplies leave by its risers, at the edge of its ports
     dict for {net xr} $risers {
         set ys [dict get $riser_ends $net]
-        set y1 [expr {[tcl::mathfunc::min {*}$ys] - 40}]
-        set y2 [expr {[tcl::mathfunc::max {*}$ys] + 40}]
-        if {$edge eq "up"} {set y2 $cell_top}
-        if {$edge eq "down"} {set y1 0}
-        vwire m3 $xr $y1 $y2 $rule(supply_w)
-        if {!$top} {lappend exports [list $net $xr [expr {$edge eq "up" ? $cell_top : 0}] 3 $edge]}
+        vwire m3 $xr [expr {[tcl::mathfunc::min {*}$ys] - 40}] [expr {[tcl::mathfunc::max {*}$ys] + 40}] $rule(supply_w)
     }
 
     if {$top} {

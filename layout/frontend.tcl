@@ -440,6 +440,26 @@ proc make_part {name device count dummy gates} {
     lappend part_order $name
 }
 
+# A child block faces the side of its row: its ports leave toward that
+# channel, so it is drawn upside down when they leave the other way.
+proc face {name side} {
+    global parts
+    set part [dict get $parts $name]
+    if {[dict get $part kind] ne "block"} return
+    set g [dict get $part geometry]
+    set flip [expr {[dict get $g edge] ne $side}]
+    if {$flip} {
+        set height [lindex [dict get $g ring] 3]
+        dict set g pins [lmap pin [dict get $g pins] {
+            lassign $pin port x y from edge
+            list $port $x [expr {$height - $y}] $from [expr {$edge eq "up" ? "down" : "up"}]
+        }]
+        dict set g edge $side
+    }
+    dict set parts $name geometry $g
+    dict set parts $name flip $flip
+}
+
 # use names are global in Magic, so they carry the block's name
 proc cell_name {name} {string map {/ _ : _} $::block/$name}
 
@@ -523,6 +543,7 @@ proc plan_bands {name} {
             set members [lappend order [lindex $members end]]
         }
         if {![llength $members]} continue
+        foreach member $members {face $member $side}
         lappend stack [dict create type row name $band side $side gates $gates members $members]
     }
 
@@ -539,6 +560,7 @@ proc plan_bands {name} {
             foreach inst [lrange $names $k [expr {$k + $rule(spare_count) - 1}]] {
                 lappend placed $inst
                 make_part $inst [dict get $devices $inst] 1 0 top
+                face $inst down
                 lappend members $inst
             }
             lappend stack [dict create type row name spare_$group side down gates top members $members]
@@ -1335,7 +1357,12 @@ proc draw_block {name} {
             set ty [part_y $i $part_name]
             set kind [dict get $part kind]
             if {$kind eq "block"} {
-                getcell [block_cell [dict get $part model]] child 0 0 parent $tx $ty
+                set cell [block_cell [dict get $part model]]
+                if {[dict get $part flip]} {
+                    getcell $cell v child 0 0 parent $tx [expr {$ty + [lindex [dict get $g ring] 3]}]
+                } else {
+                    getcell $cell child 0 0 parent $tx $ty
+                }
                 continue
             }
             lassign [dict get $part origin] ox oy

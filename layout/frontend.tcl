@@ -28,7 +28,7 @@ snap internal
 array set rule {
     pin_w        60
     pin_out      60
-    track_w      60
+    track_w      40
     track_pitch  140
     supply_w     160
     riser_gap    100
@@ -38,6 +38,7 @@ array set rule {
     feed_pitch   160
     rail_out     160
     join_room    500
+    merge        200
     band_gap     100
     margin       200
     in_w         80
@@ -83,7 +84,7 @@ set floorplan {
     }
     vb_gate {
         channel ports   -     -       -         {}
-        row     drive   down  bottom  *         {XND XNC XSH XPU XPC}
+        row     drive   down  bottom  *         {XSH XND XNC XPC XPU}
     }
     vb_pump {
         row     bias    down  top     *         {XBN XGN1 XGN2 XVN XBP XGP XVP}
@@ -1401,8 +1402,8 @@ proc draw_block {name} {
     }
     set cell_right [expr {$rx + $rule(margin)}]
 
-    # Pins and tracks. Two pins of one net that land close together share
-    # one via.
+    # Pins and tracks. Two pins of one net that land within a micron share
+    # one via, and metal3 joins them at the track.
     set extent {}
     set landed {}
     foreach pin $all_pins {
@@ -1414,7 +1415,7 @@ proc draw_block {name} {
         set near ""
         if {[dict exists $landed $key]} {
             foreach other [dict get $landed $key] {
-                if {abs($other - $x) < $rule(track_pitch)} {set near $other}
+                if {abs($other - $x) < $rule(merge)} {set near $other}
             }
         }
         if {$near ne "" && !$open} {

@@ -52,46 +52,78 @@ set supplies {VSS VDD VB}
 # ----------------------------------------------------------------------------
 
 # Rows of each subcircuit from the bottom up, with a wiring channel between
-# two rows and at both ends. A row gives the side a pin takes when both
-# channels would do, the side of its gate contacts, the kind of part it takes
-# (with the body for pmos and resistors) and instance patterns, glob style.
-# NAME:N splits a device into N equal parts (NAME:N:K places the next K of
-# them) and dummy:NAME adds a shorted copy of one of NAME's parts. A channel line puts the nets it names on
-# metal4 there; at the edge of a block they are left open, and the level
-# above joins their pins. Ports leave a block at the top, or at the bottom
-# when its first line is the channel named ports. Instances that no row
-# names go into rows of their own kind above the others.
+# two rows and at both ends. A row gives the side its pins take when both
+# channels would do (child blocks face that side), the side of its gate
+# contacts (top/bottom puts the gates at the top and the devices at the
+# bottom of the row), the kind of part it takes (with the body for pmos and
+# resistors) and instance patterns, glob style. NAME:N splits a device into
+# N equal parts, NAME:N:K places the next K of them, and dummy:NAME adds a
+# shorted copy of one of NAME's parts. A channel line puts the nets it names
+# on metal4; at the edge of a block they are left open for the level above
+# to join. A block's ports leave at the top, or at the bottom when its first
+# line is the channel named ports. Instances that no row names go into rows
+# of their own kind above the others.
 set floorplan {
     frontend {
-        row     drive   up    bottom  block     {XDRV XPMP}
-        row     switch  up    bottom  *         {XSW XSM XSD XCF}
+        row     amp     up    top     *         {XOTA}
         channel in_ch   -     -       -         {IN}
-        row     amp     up    bottom  block     {XOTA}
+        row     near    up    top/bottom *      {XCF XSD XSW XSM XDRV/XPHI XDRV/XSHP XDRV/XPE XDRV/XCB
+                                                 XDRV/XST XDRV/XD1}
+        row     far     down  bottom  *         {XDRV XDRV/XGW XDRV/XSHD XDRV/XWE XDRV/XD2 XDRV/XLV XPMP}
     }
     ota {
-        channel ports   -     -       -         {INN}
-        row     pair    up    bottom  nmos      {dummy:XNIN XNIN:8 XNREF:8 dummy:XNIN}
+        row     ota_cap down  top     cap       {XC*}
+        row     ota_res down  top     *         {XRPA XRPB XRBP XRBNC}
+        row     ota_p   down  top     pmos:VDD  {XPCA XPCB XPA XPB XPBP XPBNC XPBPC}
         row     ota_n   down  top     *         {XNKA XNKB XNT XNCA XNCB XNA XNB XRA XRB XNIFE XNBP
                                                  XNBPC XNBNC}
-        row     ota_p   down  top     pmos:VDD  {XPCA XPCB XPA XPB XPBP XPBNC XPBPC}
-        row     ota_res down  top     *         {XRPA XRPB XRBP XRBNC}
-        row     ota_cap down  top     cap       {XC*}
+        row     pair    down  top     nmos      {dummy:XNIN XNIN:8 XNREF:8 dummy:XNIN}
+        channel ports   -     -       -         {INN}
+    }
+    vb_pump {
+        channel ports   -     -       -         {}
+        row     phase   down  top     *         {XK1N XK2N XK3N XK1P XK2P XK3P}
+        row     pump    up    top     cap       {XCP1 XCP2}
+        row     pass    down  top     *         {XNA XNB XDC XTA XTB XCL}
+        row     bias    up    top     *         {XBN XGN1 XGN2 XVN XBP XGP XVP}
+        row     store   down  top     cap       {XCRES XCG XCV}
+    }
+    clock_buffer {
+        row     invert  up    top     *         {XIN XON XIP XOP}
+    }
+    delay_stage {
+        row     pull_n  up    top     *         {XI XN XTN XBN XON}
+        row     pull_p  down  top     *         {XC XP XTP XBP XOP}
+    }
+    stall_detect {
+        row     stage   up    top     *         {XI XN XP XC}
+    }
+    wide_enable {
+        row     pull_n  up    top     nmos      {XDAN XDBN XWAN XWBN XLAN XLBN}
+        row     pull_p  down  top     pmos:VDD  {XDAP XDBP XWAP XWBP XLAP XLBP}
+    }
+    pullup_enable {
+        row     gate    up    top     *         {XPAN XPBN XPCN XPAP XPBP XPCP}
     }
     vb_shift {
         channel ports   -     -       -         {}
-        row     invert  down  top     *         {XINN XDLN XINP XDLP}
+        row     invert  up    top     *         {XINN XDLN XNSG XNCG XNSGB XNCGB XINP XDLP}
         row     restore down  top     *         {XCGB XCG XRG XRGB}
     }
     vb_gate {
         channel ports   -     -       -         {}
         row     drive   down  bottom  *         {XSH XND XNC XPC XPU}
     }
-    vb_pump {
-        row     bias    down  top     *         {XBN XGN1 XGN2 XVN XBP XGP XVP}
-        row     phase   up    top     *         {XK1N XK2N XK3N XK1P XK2P XK3P}
-        row     pump    up    top     cap       {XCP1 XCP2}
-        row     pass    down  top     *         {XNA XNB XDC XTA XTB XCL}
-        row     store   down  top     cap       {XCRES XCG XCV}
+    reset_levels {
+        channel ports   -     -       -         {}
+        row     mirror  up    top     *         {XNRB XNRBC XNIH XNIL XNVT XNVC XMRL:4:2 XPVM XPVO}
+        row     follow  down  top     *         {XNVP XNVN XMRH XMRL:4:2 XCVR}
+        row     shift   down  top     *         {XPRB XPIH XPIL XPHR XPLR XCHG XCLG}
+    }
+    phi_drive {
+        channel ports   -     -       -         {}
+        row     sink    up    top     nmos      {XMRI XMRF XMRE XMRC XMFE XMFC}
+        row     pull    down  top     *         {XCRMP XMPS XMFD XMPU XSDC}
     }
     reset_driver {
         row     bias    down  top     *         {XNRB XNRBC XNIH XNIL XNVT XNVP XNVN XNVC XMRH XMRL:2
@@ -107,9 +139,6 @@ set floorplan {
                                                  XMPU XMFD XMPS XDPU XDPK XCRMP XGW}
     }
 }
-
-# subcircuits whose parts go into the parent's rows
-set inline {}
 
 # order of the input pair halves along a row named pair (A first pattern)
 set centroid {A B B A A B B A A B B A A B B A}
@@ -152,11 +181,11 @@ proc read_spice {file} {
     }
 }
 
-# Instances of a subcircuit: name -> model, nets and parameters. An inline
-# subcircuit is replaced by its own instances, named INST/NAME, so that its
-# parts are placed in the parent's rows.
+# Instances of a subcircuit: name -> model, nets and parameters. A
+# subcircuit made of child blocks alone is replaced by its own instances,
+# named INST/NAME, so that its parts are placed in the parent's rows.
 proc instances {name} {
-    global subckt inline
+    global subckt
     set result {}
     foreach words $subckt($name,body) {
         set nodes {}
@@ -172,7 +201,7 @@ proc instances {name} {
         set inst [lindex $words 0]
         set model [lindex $nodes end]
         set nets [lrange $nodes 0 end-1]
-        if {$model ni $inline} {
+        if {![inline $model]} {
             dict set result $inst [dict create model $model nets $nets params $params]
             continue
         }
@@ -186,6 +215,16 @@ proc instances {name} {
         }
     }
     return $result
+}
+
+proc inline {model} {
+    global subckt
+    if {![info exists subckt($model,ports)]} {return 0}
+    foreach words $subckt($model,body) {
+        set nodes [lmap word $words {if {[string first = $word] > 0} continue; set word}]
+        if {![info exists subckt([lindex $nodes end],ports)]} {return 0}
+    }
+    return 1
 }
 
 # subcircuits below and including name, children first
@@ -390,8 +429,10 @@ proc group_of {device} {
 
 # Splits an instance into parts: a child block, or generated devices with
 # their generator parameters and nets.
-proc make_part {name device count dummy gates} {
+proc make_part {name device count dummy place} {
     global parts part_order blocks subckt
+    lassign [split $place /] gates align
+    if {$align eq ""} {set align $gates}
     set model [dict get $device model]
     set nets [dict get $device nets]
     set params [dict get $device params]
@@ -437,7 +478,8 @@ proc make_part {name device count dummy gates} {
             if {$dummy} {set nets [lrepeat 4 [lindex $nets 3]]}
         }
     }
-    dict set parts $name [dict create kind $kind generator $generator gen $gen nets $nets gates $gates]
+    dict set parts $name [dict create kind $kind generator $generator gen $gen nets $nets gates $gates \
+        align $align]
     lappend part_order $name
 }
 
@@ -753,7 +795,7 @@ proc part_align {name} {
     if {[dict get $part kind] eq "block"} {
         return [expr {[dict get $part geometry edge] eq "down" ? "bottom" : "top"}]
     }
-    expr {[dict get $part gates] eq "bottom" ? "bottom" : "top"}
+    dict get $part align
 }
 
 # where a part of row i goes, once the row has its height
@@ -920,13 +962,18 @@ proc place_along_rows {} {
     }
 }
 
-# whether a part ends a run of devices on one body, whose rails are joined
+# whether a part ends a run of devices whose rails line up on one body
 proc run_ends {name next} {
     global parts
     set part [dict get $parts $name]
     if {[dict get $part kind] ni {nmos pmos res}} {return 0}
     if {$next eq "" || [dict get $parts $next kind] ni {nmos pmos res}} {return 1}
-    expr {[lindex [dict get $part nets] end] ne [lindex [dict get $parts $next nets] end]}
+    if {[lindex [dict get $part nets] end] ne [lindex [dict get $parts $next nets] end]} {return 1}
+    expr {[rail_height $name] != [rail_height $next]}
+}
+
+proc rail_height {name} {
+    expr {[lindex [dict get $::parts $name geometry rail] 1] - [part_reference $name]}
 }
 
 # Pins of a row, drawn for real only once the row has its height. The body

@@ -140,6 +140,9 @@ set floorplan {
     }
 }
 
+# subcircuits whose parts go into the parent's rows
+set inline {}
+
 # order of the input pair halves along a row named pair (A first pattern)
 set centroid {A B B A A B B A A B B A A B B A}
 
@@ -181,11 +184,11 @@ proc read_spice {file} {
     }
 }
 
-# Instances of a subcircuit: name -> model, nets and parameters. A
-# subcircuit made of child blocks alone is replaced by its own instances,
-# named INST/NAME, so that its parts are placed in the parent's rows.
+# Instances of a subcircuit: name -> model, nets and parameters. An inline
+# subcircuit is replaced by its own instances, named INST/NAME, so that its
+# parts are placed in the parent's rows.
 proc instances {name} {
-    global subckt
+    global subckt inline
     set result {}
     foreach words $subckt($name,body) {
         set nodes {}
@@ -201,7 +204,7 @@ proc instances {name} {
         set inst [lindex $words 0]
         set model [lindex $nodes end]
         set nets [lrange $nodes 0 end-1]
-        if {![inline $model]} {
+        if {$model ni $inline} {
             dict set result $inst [dict create model $model nets $nets params $params]
             continue
         }
@@ -215,16 +218,6 @@ proc instances {name} {
         }
     }
     return $result
-}
-
-proc inline {model} {
-    global subckt
-    if {![info exists subckt($model,ports)]} {return 0}
-    foreach words $subckt($model,body) {
-        set nodes [lmap word $words {if {[string first = $word] > 0} continue; set word}]
-        if {![info exists subckt([lindex $nodes end],ports)]} {return 0}
-    }
-    return 1
 }
 
 # subcircuits below and including name, children first

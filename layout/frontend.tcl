@@ -1341,8 +1341,8 @@ proc stack_bands {} {
 # ----------------------------------------------------------------------------
 
 proc draw_block {name} {
-    global block subckt bands parts offsets all_pins feeds stubs exits order slots tracks joins cell_top \
-        right supplies risen rule dry blocks
+    global block subckt bands all_pins exits order slots joins cell_top cell_right supplies risen \
+        dry blocks
     set top [expr {$name eq "frontend"}]
     set risen [expr {$top ? $supplies : {}}]
     set block $name
@@ -1386,18 +1386,30 @@ proc draw_block {name} {
         }
     }
 
-    # place parts and draw their local wiring
+    place_parts
+    set exports [draw_wires]
+    if {$top} {label_ports $name}
+    puts [format "%s: %d parts, %.2f x %.2f um" $name [llength [dict keys $::parts]] \
+        [expr {$cell_right/200.0}] [expr {$cell_top/200.0}]]
+    save
+    dict set blocks $name [dict create ring [list 0 0 $cell_right $cell_top] \
+        bbox [list 0 0 $cell_right $cell_top] pins $exports edge $edge]
+}
+
+# Moves every part to its place, draws its local wiring and collects the
+# pins of the rows, feedthroughs and stubs.
+proc place_parts {} {
+    global bands parts offsets all_pins feeds stubs cell_top
     set all_pins {}
-    for {set i 0} {$i < $band_count} {incr i} {
+    for {set i 0} {$i < [llength $bands]} {incr i} {
         set band [lindex $bands $i]
         if {[dict get $band type] ne "row"} continue
-        foreach part_name [dict get $band members] {
-            set part [dict get $parts $part_name]
+        foreach name [dict get $band members] {
+            set part [dict get $parts $name]
             set g [dict get $part geometry]
-            set tx [dict get $offsets $part_name]
-            set ty [part_y $i $part_name]
-            set kind [dict get $part kind]
-            if {$kind eq "block"} {
+            set tx [dict get $offsets $name]
+            set ty [part_y $i $name]
+            if {[dict get $part kind] eq "block"} {
                 set cell [block_cell [dict get $part model]]
                 if {[dict get $part flip]} {
                     getcell $cell v child 0 0 parent $tx [expr {$ty + [lindex [dict get $g ring] 3]}]
@@ -1408,29 +1420,31 @@ proc draw_block {name} {
             }
             lassign [dict get $part origin] ox oy
             lassign [dict get $g fixed] fx fy
-            select cell [cell_name $part_name]
+            select cell [cell_name $name]
             lassign [box values] bx by
             move to [expr {$bx + $tx - ($ox - $fx)}] [expr {$by + $ty - ($oy - $fy)}]
             select clear
         }
         lappend all_pins {*}[row_pins $i]
     }
-
     foreach feed $feeds {
         lassign $feed i net x
         set y [expr {([dict get [lindex $bands $i] y0] + [dict get [lindex $bands $i] y1])/2}]
         lappend all_pins [list [expr {$i - 1}] above $net $x $y 3]
         lappend all_pins [list [expr {$i + 1}] below $net $x $y 3]
     }
-    set exports {}
     foreach stub $stubs {
         lassign $stub j side net x
-        set y [expr {$side eq "above" ? $cell_top : 0}]
-        lappend all_pins [list $j $side $net $x $y 3]
-        lappend exports [list $net $x $y 3 [expr {$side eq "above" ? "up" : "down"}]]
+        lappend all_pins [list $j $side $net $x [expr {$side eq "above" ? $cell_top : 0}] 3]
     }
+}
 
-    # supplies run up the right-hand side
+# Draws pins, tracks, joins and risers, and returns the pins that the
+# level above takes: stubs and open pins at the edge.
+proc draw_wires {} {
+    global bands all_pins tracks joins risen risers riser_ends extent right cell_top cell_right rule
+
+    # supplies of the top cell run up the right-hand side
     set right [expr {max($right, [tcl::mathfunc::max {*}[lmap pin $all_pins {lindex $pin 3}]] + 200)}]
     set risers {}
     set rx [expr {$right + $rule(margin)}]
@@ -1442,8 +1456,9 @@ proc draw_block {name} {
     }
     set cell_right [expr {$rx + $rule(margin)}]
 
-    # Pins and tracks. Two pins of one net that land within a micron share
-    # one via, and metal3 joins them at the track.
+    # Two pins of one net that land within a micron share one via, and
+    # metal3 joins them at the track.
+    set exports {}
     set extent {}
     set landed {}
     foreach pin $all_pins {
@@ -1482,8 +1497,11 @@ proc draw_block {name} {
             if {$near eq "" && !$open} {via [expr {$bar ? 3 : 2}] $x $ty}
         }
         if {$open} {
-            lappend exports [list $net $x $ty [expr {$from == 4 ? 4 : 3}] [expr {$j == 0 ? "down" : "up"}]]
+            lappend exports [list $net $x $ty [expr {$from == 4 ? 4 : 3}] [expr {$ty == 0 ? "down" : "up"}]]
             continue
+        }
+        if {$from == 3 && $span in [list 0 $cell_top]} {
+            lappend exports [list $net $x $span 3 [expr {$span == 0 ? "down" : "up"}]]
         }
         if {!($bar && $from == 4)} {dict lappend landed $key $x}
         dict lappend extent $key $x
@@ -1517,40 +1535,32 @@ proc draw_block {name} {
         lassign [split $key ,] j net
         vwire m3 $xj [dict get $tracks $j,$net#below] [dict get $tracks $j,$net#above] $rule(pin_w)
     }
-
     dict for {net xr} $risers {
         set ys [dict get $riser_ends $net]
         vwire m3 $xr [expr {[tcl::mathfunc::min {*}$ys] - 40}] [expr {[tcl::mathfunc::max {*}$ys] + 40}] $rule(supply_w)
     }
+    return $exports
+}
 
-    if {$top} {
-        foreach net $subckt($name,ports) {
-            if {[dict exists $risers $net]} {
-                set x [dict get $risers $net]
-                set y [tcl::mathfunc::max {*}[dict get $riser_ends $net]]
-                set layer metal3
-            } else {
-                set key [lsearch -inline -regexp [dict keys $extent] ",$net\(#|$\)"]
-                if {$key eq ""} {error "port $net is not drawn"}
-                lassign [split $key ,] j
-                set layer [expr {[on_bar $j $net] ? "metal4" : "metal2"}]
-                set x [tcl::mathfunc::min {*}[dict get $extent $key]]
-                set y [dict get $tracks $key]
-            }
-            box values [expr {$x - 30}] [expr {$y - 30}] [expr {$x + 30}] [expr {$y + 30}]
-            label $net c $layer
+# every port on metal in the top cell: on its riser or its track
+proc label_ports {name} {
+    global subckt risers riser_ends extent tracks
+    foreach net $subckt($name,ports) {
+        if {[dict exists $risers $net]} {
+            set x [dict get $risers $net]
+            set y [tcl::mathfunc::max {*}[dict get $riser_ends $net]]
+            set layer metal3
+        } else {
+            set key [lsearch -inline -regexp [dict keys $extent] ",$net\(#|$\)"]
+            if {$key eq ""} {error "port $net is not drawn"}
+            lassign [split $key ,] j
+            set layer [expr {[on_bar $j $net] ? "metal4" : "metal2"}]
+            set x [tcl::mathfunc::min {*}[dict get $extent $key]]
+            set y [dict get $tracks $key]
         }
+        box values [expr {$x - 30}] [expr {$y - 30}] [expr {$x + 30}] [expr {$y + 30}]
+        label $net c $layer
     }
-
-    foreach band $bands {
-        puts [format "%-12s %-8s %-12s %8.2f %8.2f um" $name [dict get $band type] [dict get $band name] \
-            [expr {[dict get $band y0]/200.0}] [expr {[dict get $band y1]/200.0}]]
-    }
-    puts [format "%s: %d parts, %.2f x %.2f um" $name [llength [dict keys $parts]] \
-        [expr {$cell_right/200.0}] [expr {$cell_top/200.0}]]
-    save
-    dict set blocks $name [dict create ring [list 0 0 $cell_right $cell_top] \
-        bbox [list 0 0 $cell_right $cell_top] pins $exports edge $edge]
 }
 
 # ----------------------------------------------------------------------------

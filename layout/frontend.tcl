@@ -583,24 +583,22 @@ proc plan_bands {name} {
         lappend stack [dict create type row name $band side $side gates $gates members $members]
     }
 
-    # Instances that no row names go into rows of their own kind, so the
-    # layout always holds the whole schematic.
-    set spare {}
-    foreach inst [lsort [dict keys $devices]] {
-        if {$inst ni $placed} {dict lappend spare [group_of [dict get $devices $inst]] $inst}
-    }
-    foreach group [lsort [dict keys $spare]] {
-        set names [dict get $spare $group]
-        for {set k 0} {$k < [llength $names]} {incr k $rule(spare_count)} {
-            set members {}
-            foreach inst [lrange $names $k [expr {$k + $rule(spare_count) - 1}]] {
-                lappend placed $inst
-                make_part $inst [dict get $devices $inst] 1 0 top
-                face $inst down
-                lappend members $inst
-            }
-            lappend stack [dict create type row name spare_$group side down gates top members $members]
+    # Instances that no row names fill rows of their own, grouped by kind,
+    # so the layout always holds the whole schematic.
+    set spare [lsort -index 0 [lmap inst [lsort [dict keys $devices]] {
+        if {$inst in $placed} continue
+        list [group_of [dict get $devices $inst]] $inst
+    }]]
+    for {set k 0} {$k < [llength $spare]} {incr k $rule(spare_count)} {
+        set members {}
+        foreach item [lrange $spare $k [expr {$k + $rule(spare_count) - 1}]] {
+            set inst [lindex $item 1]
+            lappend placed $inst
+            make_part $inst [dict get $devices $inst] 1 0 top
+            face $inst down
+            lappend members $inst
         }
+        lappend stack [dict create type row name spare$k side down gates top members $members]
     }
 
     # a channel between two rows and at both ends

@@ -7,10 +7,10 @@
 # children first, and the floorplan only says where each instance goes. A
 # block stacks rows of devices and child blocks between wiring channels. Each
 # terminal drops a metal3 pin into a channel beside its row, each net has a
-# metal2 track in that channel, nets that span channels cross the rows on
-# metal3 feedthroughs. A block's ports, its supplies among them, leave its
-# outer channel on metal3 stubs. In the top cell the supplies meet on
-# metal3 risers at the right instead.
+# metal2 track in that channel, and nets that span channels cross the rows
+# on metal3 feedthroughs. The pins of a block's ports, its supplies among
+# them, run straight through its outer channel to the track of the level
+# above. In the top cell the supplies meet on metal3 risers at the right.
 
 set root  [file normalize [file join [file dirname [info script]] ..]]
 set build [file join $root build layout]
@@ -874,12 +874,16 @@ proc channel_of {i net} {
     return $j
 }
 
-# whether a net runs on metal4 in channel j, and whether it leaves the block
-# there
+# Whether a net runs on metal4 in channel j, and whether it leaves the block
+# there: a port in the channel its ports leave by, or a metal4 net at an
+# edge. Such a net has no track; its pins run on to the edge.
 proc on_bar {j net} {expr {$net in [dict get [lindex $::bands $j] bar]}}
 
 proc open_pin {j net} {
-    expr {[on_bar $j $net] && ($j == 0 || $j == [llength $::bands] - 1)}
+    global bands exits
+    if {$j != 0 && $j != [llength $bands] - 1} {return 0}
+    if {[on_bar $j $net]} {return 1}
+    expr {[dict exists $exits $net] && ($j == 0) == ([dict get $exits $net] eq "down")}
 }
 
 proc terminal_channel {i net side} {
@@ -1010,7 +1014,7 @@ proc row_pins {i} {
 }
 
 # ----------------------------------------------------------------------------
-# Feedthroughs and port stubs
+# Feedthroughs
 # ----------------------------------------------------------------------------
 
 proc free_place {rows want} {
@@ -1035,45 +1039,11 @@ proc free_place {rows want} {
     error "rows $rows have no room for a feedthrough near $want"
 }
 
-# A place for a stub in channel j clear of every other net's pins: one of
-# the net's own pins, which the stub then continues, or a free place near
-# the middle of them.
-proc stub_place {j net} {
-    global all_pins rule
-    set blocks {}
-    set own {}
-    foreach pin $all_pins {
-        lassign $pin k side other x
-        if {$k != $j} continue
-        if {$other eq $net} {lappend own $x} else {lappend blocks $x}
-    }
-    set want [lindex [lsort -integer $own] [expr {[llength $own]/2}]]
-    foreach x [lsort -integer -command [list by_distance $want] $own] {
-        set clear 1
-        foreach block $blocks {
-            if {abs($block - $x) < $rule(feed_pitch)} {set clear 0; break}
-        }
-        if {$clear} {return $x}
-    }
-    for {set step 0} {$step < 40000} {incr step} {
-        set x [expr {$want + ($step % 2 ? 1 : -1)*($step/2)*20}]
-        if {$x < $rule(margin)} continue
-        set clear 1
-        foreach block $blocks {
-            if {abs($block - $x) < $rule(feed_pitch)} {set clear 0; break}
-        }
-        if {$clear} {return $x}
-    }
-    error "channel $j has no room for a stub of $net"
-}
-
-proc by_distance {want a b} {expr {abs($a - $want) - abs($b - $want)}}
-
 # A net other than a supply that reaches several channels crosses the rows
 # between them on metal3, at the free place nearest the middle of its pins.
-# A port leaves by a stub from its track in the outer channel on its side.
+# A port crosses on to the outer channel it leaves by.
 proc feedthroughs {} {
-    global all_pins bands parts offsets taken feeds stubs exits risen rule
+    global all_pins bands parts offsets taken feeds exits risen rule
     set band_count [llength $bands]
     set spans {}
     set centres {}
@@ -1084,10 +1054,7 @@ proc feedthroughs {} {
         dict lappend centres $net $x
     }
     dict for {net side} $exits {
-        set j [expr {$side eq "up" ? $band_count - 1 : 0}]
-        if {[dict exists $spans $net] && ![on_bar $j $net]} {
-            dict lappend spans $net $j
-        }
+        if {[dict exists $spans $net]} {dict lappend spans $net [expr {$side eq "up" ? $band_count - 1 : 0}]}
     }
 
     # places taken in each row: its pins, capacitor plates and child blocks
@@ -1123,17 +1090,6 @@ proc feedthroughs {} {
             add_net [expr {$i + 1}] $net
             incr i 2
         }
-    }
-
-    set stubs {}
-    dict for {net side} $exits {
-        set j [expr {$side eq "up" ? $band_count - 1 : 0}]
-        if {![dict exists $spans $net]} continue
-        if {[on_bar $j $net]} continue
-        set x [stub_place $j $net]
-        set from [expr {$side eq "up" ? "above" : "below"}]
-        lappend stubs [list $j $from $net $x]
-        lappend all_pins [list $j $from $net $x]
     }
 }
 
@@ -1328,7 +1284,7 @@ proc stack_bands {} {
         dict for {name slot} [dict get $slots $j] {
             dict set tracks $j,$name [expr {[dict get $band y0] + 100 + $slot*$rule(track_pitch)}]
         }
-        foreach net [dict get $band bar] {
+        foreach net [dict get $band nets] {
             if {[open_pin $j $net]} {dict set tracks $j,$net [expr {$j == 0 ? 0 : $cell_top}]}
         }
     }
@@ -1395,9 +1351,9 @@ proc draw_block {name} {
 }
 
 # Moves every part to its place, draws its local wiring and collects the
-# pins of the rows, feedthroughs and stubs.
+# pins of the rows and feedthroughs.
 proc place_parts {} {
-    global bands parts offsets all_pins feeds stubs cell_top
+    global bands parts offsets all_pins feeds
     set all_pins {}
     for {set i 0} {$i < [llength $bands]} {incr i} {
         set band [lindex $bands $i]
@@ -1431,14 +1387,10 @@ proc place_parts {} {
         lappend all_pins [list [expr {$i - 1}] above $net $x $y 3]
         lappend all_pins [list [expr {$i + 1}] below $net $x $y 3]
     }
-    foreach stub $stubs {
-        lassign $stub j side net x
-        lappend all_pins [list $j $side $net $x [expr {$side eq "above" ? $cell_top : 0}] 3]
-    }
 }
 
-# Draws pins, tracks, joins and risers, and returns the pins that the
-# level above takes: stubs and open pins at the edge.
+# Draws pins, tracks, joins and risers, and returns the pins that run on to
+# the edge for the level above.
 proc draw_wires {} {
     global bands all_pins tracks joins risen risers riser_ends extent right cell_top cell_right rule
 
@@ -1475,10 +1427,9 @@ proc draw_wires {} {
             paint_box m3 [expr {min($x,$near) - 38}] [expr {$ty - 33}] [expr {max($x,$near) + 38}] [expr {$ty + 33}]
         }
         if {$from == 4} {
-            lassign $span y1 y2
-            set y [expr {$ty > $y2 ? $y2 : $y1}]
+            set y [lindex [lsort -integer -index 1 [lmap y $span {list $y [expr {abs($y - $ty)}]}]] 0 0]
             vwire m4 $x $y $ty $rule(pin_w)
-            if {$bar} {
+            if {$bar || $open} {
             } elseif {$near ne ""} {
                 via 3 $x $ty
             } else {
@@ -1497,9 +1448,6 @@ proc draw_wires {} {
         if {$open} {
             lappend exports [list $net $x $ty [expr {$from == 4 ? 4 : 3}] [expr {$ty == 0 ? "down" : "up"}]]
             continue
-        }
-        if {$from == 3 && $span in [list 0 $cell_top]} {
-            lappend exports [list $net $x $span 3 [expr {$span == 0 ? "down" : "up"}]]
         }
         if {!($bar && $from == 4)} {dict lappend landed $key $x}
         dict lappend extent $key $x

@@ -39,6 +39,7 @@ array set rule {
     rail_out     160
     join_room    500
     merge        200
+    gap          600
     band_gap     100
     margin       200
     in_w         80
@@ -143,8 +144,9 @@ set floorplan {
 # subcircuits whose parts go into the parent's rows
 set inline {}
 
-# order of the input pair halves along a row named pair (A first pattern)
-set centroid {A B B A A B B A A B B A A B B A}
+# Order of the input pair halves along a row named pair (A first pattern).
+# The gap in the middle lets the amplifier's other ports cross the row.
+set centroid {A B B A A B B A | A B B A A B B A}
 
 # ----------------------------------------------------------------------------
 # Schematic
@@ -573,7 +575,15 @@ proc plan_bands {name} {
             set order [list [lindex $b 0]]
             set b [lrange $b 1 end-1]
             foreach half $centroid {
-                if {$half eq "A"} {set a [lassign $a next]} else {set b [lassign $b next]}
+                switch $half {
+                    A {set a [lassign $a next]}
+                    B {set b [lassign $b next]}
+                    | {
+                        set next gap
+                        dict set parts gap [dict create kind gap nets {} gates top align top \
+                            geometry [dict create ring [list 0 0 $rule(gap) 0] bbox [list 0 0 $rule(gap) 0]]]
+                    }
+                }
                 lappend order $next
             }
             set members [lappend order [lindex $members end]]
@@ -659,6 +669,7 @@ proc draw_part {name tx ty} {
     set sx [expr {$rx2 + $rule(pin_out)}]
     set pins {}
     switch [dict get $part kind] {
+        gap {}
         block {
             foreach pin [dict get $g pins] {
                 lassign $pin port x y from side
@@ -1363,6 +1374,7 @@ proc place_parts {} {
             set g [dict get $part geometry]
             set tx [dict get $offsets $name]
             set ty [part_y $i $name]
+            if {[dict get $part kind] eq "gap"} continue
             if {[dict get $part kind] eq "block"} {
                 set cell [block_cell [dict get $part model]]
                 if {[dict get $part flip]} {
@@ -1417,20 +1429,22 @@ proc draw_wires {} {
         set ty [dict get $tracks $key]
         set bar [on_bar $j $net]
         set open [open_pin $j $net]
-        set near ""
+        set near {}
         if {[dict exists $landed $key]} {
             foreach other [dict get $landed $key] {
-                if {abs($other - $x) < $rule(merge)} {set near $other}
+                if {abs($other - $x) < $rule(merge)} {lappend near $other}
             }
         }
-        if {$near ne "" && !$open} {
-            paint_box m3 [expr {min($x,$near) - 38}] [expr {$ty - 33}] [expr {max($x,$near) + 38}] [expr {$ty + 33}]
+        if {[llength $near] && !$open} {
+            set xs [concat $x $near]
+            paint_box m3 [expr {[tcl::mathfunc::min {*}$xs] - 38}] [expr {$ty - 33}] \
+                [expr {[tcl::mathfunc::max {*}$xs] + 38}] [expr {$ty + 33}]
         }
         if {$from == 4} {
             set y [lindex [lsort -integer -index 1 [lmap y $span {list $y [expr {abs($y - $ty)}]}]] 0 0]
             vwire m4 $x $y $ty $rule(pin_w)
             if {$bar || $open} {
-            } elseif {$near ne ""} {
+            } elseif {[llength $near]} {
                 via 3 $x $ty
             } else {
                 stack $x $ty 2 4
@@ -1443,7 +1457,7 @@ proc draw_wires {} {
             if {$from == 2} {via 2 $x $y}
             set end [expr {$y > $ty ? max($y, $ty + 124) : min($y, $ty - 124)}]
             vwire m3 $x $end $ty $rule(pin_w)
-            if {$near eq "" && !$open} {via [expr {$bar ? 3 : 2}] $x $ty}
+            if {![llength $near] && !$open} {via [expr {$bar ? 3 : 2}] $x $ty}
         }
         if {$open} {
             lappend exports [list $net $x $ty [expr {$from == 4 ? 4 : 3}] [expr {$ty == 0 ? "down" : "up"}]]

@@ -54,16 +54,16 @@ set supplies {VSS VDD VB}
 
 # Rows of each subcircuit from the bottom up, with a wiring channel between
 # two rows and at both ends. A row gives the side its pins take when both
-# channels would do (child blocks face that side), the side of its gate
-# contacts (top/bottom puts the gates at the top and the devices at the
-# bottom of the row), the kind of part it takes (with the body for pmos and
-# resistors) and instance patterns, glob style. NAME:N splits a device into
-# N equal parts, NAME:N:K places the next K of them, and dummy:NAME adds a
-# shorted copy of one of NAME's parts. A channel line puts the nets it names
-# on metal4; at the edge of a block they are left open for the level above
-# to join. A block's ports leave at the top, or at the bottom when its first
-# line is the channel named ports. Instances that no row names go into rows
-# of their own kind above the others.
+# channels would do (with a !, every pin but those on metal4), which child
+# blocks face; the side of its gate contacts (top/bottom puts the gates at
+# the top and the devices at the bottom of the row); the kind of part it
+# takes (with the body for pmos and resistors); and instance patterns, glob
+# style. NAME:N splits a device into N equal parts, NAME:N:K places the next
+# K of them, and dummy:NAME adds a shorted copy of one of NAME's parts. A
+# channel line puts the nets it names on metal4; at the edge of a block they
+# are left open for the level above to join. A block's ports leave at the
+# top, or at the bottom when its first line is the channel named ports.
+# Instances that no row names fill rows of their own above the others.
 set floorplan {
     frontend {
         row     amp     up    top     *         {XOTA}
@@ -78,7 +78,7 @@ set floorplan {
         row     ota_p   down  top     pmos:VDD  {XPCA XPCB XPA XPB XPBP XPBNC XPBPC}
         row     ota_n   down  top     *         {XNKA XNKB XNT XNCA XNCB XNA XNB XRA XRB XNIFE XNBP
                                                  XNBPC XNBNC}
-        row     pair    down  top     nmos      {dummy:XNIN XNIN:8 XNREF:8 dummy:XNIN}
+        row     pair    down! top     nmos      {dummy:XNIN XNIN:8 XNREF:8 dummy:XNIN}
         channel ports   -     -       -         {INN}
     }
     vb_pump {
@@ -589,7 +589,7 @@ proc plan_bands {name} {
             set members [lappend order [lindex $members end]]
         }
         if {![llength $members]} continue
-        foreach member $members {face $member $side}
+        foreach member $members {face $member [string trim $side !]}
         lappend stack [dict create type row name $band side $side gates $gates members $members]
     }
 
@@ -874,11 +874,13 @@ proc channel_of {i net} {
     }
     set up [neighbour $i up]
     set down [neighbour $i down]
+    set side [dict get [lindex $bands $i] side]
+    if {$side eq "up!"} {return $up}
+    if {$side eq "down!"} {return $down}
     set above [expr {$up >= 0 && [wanted [expr {$i + 2}] $net]}]
     set below [expr {$down >= 0 && [wanted [expr {$i - 2}] $net]}]
     if {$above && !$below} {return $up}
     if {$below && !$above} {return $down}
-    set side [dict get [lindex $bands $i] side]
     set j [expr {$side eq "up" ? $up : $down}]
     if {$j < 0} {set j [expr {$side eq "up" ? $down : $up}]}
     if {$j < 0} {error "row [dict get [lindex $bands $i] name] has no channel for $net"}

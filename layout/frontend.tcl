@@ -1217,24 +1217,30 @@ proc join_place {j net} {
     set low [dict get $tracks $j,$net#below]
     set high [dict get $tracks $j,$net#above]
     set xs {}
-    set blocks {}
+    set others {}
     foreach pin $all_pins {
         lassign $pin k side other x
         if {$k != $j} continue
-        if {$other eq $net} {lappend xs $x; lappend blocks $x; continue}
+        if {$other eq $net} {lappend xs $x; continue}
         set y [dict get $tracks [track_key $j $side $other]]
-        if {($side eq "above" && $y < $high) || ($side eq "below" && $y > $low)} {lappend blocks $x}
+        if {($side eq "above" && $y < $high) || ($side eq "below" && $y > $low)} {lappend others $x}
     }
     dict for {key x} $joins {
-        if {[string match $j,* $key]} {lappend blocks $x}
+        if {[string match $j,* $key]} {lappend others $x}
     }
-    # the join stays within the room that track packing kept for it
+
+    # on one of the net's own pins, or else clear of them, within the room
+    # that track packing kept for the join
     set x1 [expr {[tcl::mathfunc::min {*}$xs] - $rule(join_room)}]
     set x2 [expr {[tcl::mathfunc::max {*}$xs] + $rule(join_room)}]
     set want [expr {($x1 + $x2)/2}]
+    set candidates [lsort -integer -command [list by_distance $want] $xs]
     for {set step 0} {$step < 40000} {incr step} {
-        set x [expr {$want + ($step % 2 ? 1 : -1)*($step/2)*20}]
+        lappend candidates [expr {$want + ($step % 2 ? 1 : -1)*($step/2)*20}]
+    }
+    foreach x $candidates {
         if {$x < max($x1, $rule(margin)) || $x > $x2} continue
+        set blocks [expr {$x in $xs ? $others : [concat $others $xs]}]
         set clear 1
         foreach block $blocks {
             if {abs($block - $x) < $rule(feed_pitch)} {set clear 0; break}
@@ -1243,6 +1249,8 @@ proc join_place {j net} {
     }
     error "channel $j has no room to join the tracks of $net"
 }
+
+proc by_distance {want a b} {expr {abs($a - $want) - abs($b - $want)}}
 
 # ----------------------------------------------------------------------------
 # Band heights and positions

@@ -92,7 +92,11 @@ set floorplan {
     clock_buffer {
         row     invert  up    top     *         {XIN XON XIP XOP}
     }
-    delay_stage {
+    delay_open {
+        row     pull_n  up    top     *         {XI XN XTN XBN XON}
+        row     pull_p  down  top     *         {XC XP XTP XBP XOP}
+    }
+    delay_drop {
         row     pull_n  up    top     *         {XI XN XTN XBN XON}
         row     pull_p  down  top     *         {XC XP XTP XBP XOP}
     }
@@ -100,8 +104,8 @@ set floorplan {
         row     stage   up    top     *         {XI XN XP XC}
     }
     wide_enable {
-        row     pull_n  up    top     nmos      {XDAN XDBN XWAN XWBN XLAN XLBN}
-        row     pull_p  down  top     pmos:VDD  {XDAP XDBP XWAP XWBP XLAP XLBP}
+        row     pull_n  up    top     nmos      {XWAN XWBN XLAN XLBN}
+        row     pull_p  down  top     pmos:VDD  {XWAP XWBP XLAP XLBP}
     }
     pullup_enable {
         row     gate    up    top     *         {XPAN XPBN XPCN XPAP XPBP XPCP}
@@ -113,7 +117,7 @@ set floorplan {
     }
     vb_gate {
         channel ports   -     -       -         {}
-        row     drive   down  bottom  *         {XSH XND XNC XPC XPU}
+        row     drive   down  bottom  *         {XSH XND XNC XNV XPV XPC XPU}
     }
     reset_levels {
         channel ports   -     -       -         {}
@@ -123,8 +127,8 @@ set floorplan {
     }
     phi_drive {
         channel ports   -     -       -         {}
-        row     sink    up    top     nmos      {XMRI XMRF XMRE XMRC XMFE XMFC}
-        row     pull    down  top     *         {XCRMP XMPS XMFD XMPU XSDC}
+        row     sink    up    top     nmos      {XEN XMRF XMRI XMRE XMRC XMRA XMFE XMFC XMPV}
+        row     pull    down  top     *         {XEP XCRMP XMPS XMFD XMPU}
     }
     reset_driver {
         row     bias    down  top     *         {XNRB XNRBC XNIH XNIL XNVT XNVP XNVN XNVC XMRH XMRL:2

@@ -17,7 +17,7 @@ export PDK_ROOT
 PYTHON_EXE ?= python3
 MAGIC      := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all logic logic-bench layout unit test crossed mismatch clean
+.PHONY: all logic logic-bench layout unit test crossed mismatch strongarm-noise clean
 
 # ----------------------------------------------------------------------------
 # Main job: whole receiver at the typical corner
@@ -102,6 +102,24 @@ crossed:
 # whole receiver over five fixed-seed mismatch samples at tt
 mismatch: logic
 	signoff sim $(CONFIG) threshold prbs7 --corner tt --samples 5 --out build/mismatch
+
+# ----------------------------------------------------------------------------
+# StrongARM noise by seeded transient, outside CI
+# ----------------------------------------------------------------------------
+
+# The bench runs from a copy of the configuration under build, so that
+# signoff run never picks it up; each corner takes about 25 minutes of CPU.
+STRONGARM_CORNERS ?= tt ss_hot
+STRONGARM_DIR     := build/strongarm
+
+strongarm-noise:
+	@mkdir -p $(STRONGARM_DIR)
+	@cp $(CONFIG) $(STRONGARM_DIR)/strongarm.toml
+	@printf '\n[[bench]]\nname    = "strongarm_noise"\ndeck    = "benches/strongarm_noise.sp"\ncell    = "comparator"\npost    = "tclsh scripts/noise.tcl flips $$SIGNOFF_DIR"\nminutes = 30\n' \
+	    >> $(STRONGARM_DIR)/strongarm.toml
+	@for corner in $(STRONGARM_CORNERS); do \
+	    signoff sim $(STRONGARM_DIR)/strongarm.toml strongarm_noise --corner $$corner --out $(STRONGARM_DIR)/$$corner || exit 1; \
+	done
 
 clean:
 	rm -rf build

@@ -83,7 +83,7 @@ set floorplan {
     }
     vb_pump {
         channel ports   -     -       -         {}
-        row     phase   down  top     *         {XK1N XK2N XK3N XK1P XK2P XK3P}
+        row     phase   down  top     *         {XK1N XK2N XK4N XK3N XK1P XK2P XK4P XK3P}
         row     pump    up    top     cap       {XCP1 XCP2}
         row     pass    down  top     *         {XNA XNB XDC XTA XTB XCL}
         row     bias    up    top     *         {XBN XGN1 XGN2 XVN XBP XGP XVP}
@@ -92,11 +92,7 @@ set floorplan {
     clock_buffer {
         row     invert  up    top     *         {XIN XON XIP XOP}
     }
-    delay_open {
-        row     pull_n  up    top     *         {XI XN XTN XBN XON}
-        row     pull_p  down  top     *         {XC XP XTP XBP XOP}
-    }
-    delay_drop {
+    delay_stage {
         row     pull_n  up    top     *         {XI XN XTN XBN XON}
         row     pull_p  down  top     *         {XC XP XTP XBP XOP}
     }
@@ -104,8 +100,8 @@ set floorplan {
         row     stage   up    top     *         {XI XN XP XC}
     }
     wide_enable {
-        row     pull_n  up    top     nmos      {XWAN XWBN XLAN XLBN}
-        row     pull_p  down  top     pmos:VDD  {XWAP XWBP XLAP XLBP}
+        row     pull_n  up    top     nmos      {XDAN XDBN XWAN XWBN XLAN XLBN}
+        row     pull_p  down  top     pmos:VDD  {XDAP XDBP XWAP XWBP XLAP XLBP}
     }
     pullup_enable {
         row     gate    up    top     *         {XPAN XPBN XPCN XPAP XPBP XPCP}

@@ -413,7 +413,8 @@ proc kind_of {model} {
     if {[string match *cap_mim* $model]} {return cap}
     if {[string match *res_* $model]} {return res}
     if {[string match *pfet* $model]} {return pmos}
-    return nmos
+    if {[string match *nfet* $model]} {return nmos}
+    error "$model is neither a subcircuit nor a device the layout knows"
 }
 
 proc group_of {device} {

@@ -135,9 +135,9 @@ set floorplan {
                                                  XS2P XSTP XL1P XL5P XL6P XL2P XL3P XL4P XCS2}
         row     pulse   up    top     *         {XWAN XWBN XPAN XPBN XPCN XK1N XK2N XKAN XKBN XDAN XDBN
                                                  XWAP XWBP XPAP XPBP XPCP XK1P XK2P XKAP XKBP XDAP XDBP}
-        row     shift   up    bottom  *         {XSKP XSLK XMKP XMLK XDLK XSDC XSHS XSH XSHD XCSV}
-        row     out     up    bottom  *         {XMFC XMFE XMRC XMRE XMRF XMRI XDPC XDPD
-                                                 XMPU XMFD XMPS XDPU XDPK XCRMP XGW}
+        row     shift   up    bottom  *         {XSKP XSLK XSDC XSHS XCSV XMKP XMLK XSH XDLK XSHD}
+        row     out     up    bottom  *         {XGW XMFC XMFE XMRC XMRE XMRF XMRI XMFD XMPS XCRMP
+                                                 XMPU XDPC XDPD XDPU XDPK}
     }
 }
 

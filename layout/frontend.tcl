@@ -78,7 +78,7 @@ set floorplan {
         row     ota_p   down  top     pmos:VDD  {XPCA XPCB XPA XPB XPBP XPBNC XPBPC}
         row     ota_n   down  top     *         {XNKA XNKB XNT XNCA XNCB XNA XNB XRA XRB XNIFE XNBP
                                                  XNBPC XNBNC}
-        row     pair    down! top     nmos      {dummy:XNIN XNIN:8 XNREF:8 dummy:XNIN}
+        row     pair    down! top     nmos      {dummy:XNIN XNIN:4 XNREF:4 dummy:XNIN}
         channel ports   -     -       -         {INN}
     }
     vb_pump {
@@ -146,7 +146,7 @@ set inline {}
 
 # Order of the input pair halves along a row named pair (A first pattern).
 # The gap in the middle lets the amplifier's other ports cross the row.
-set centroid {A B B A A B B A | A B B A A B B A}
+set centroid {A B B A | A B B A}
 
 # ----------------------------------------------------------------------------
 # Schematic

@@ -75,8 +75,8 @@ set floorplan {
     ota {
         row     ota_cap down  top     cap       {XC*}
         row     ota_res down  top     *         {XRPA XRPB XRBP XRBNC}
-        row     ota_p   down  top     pmos:VDD  {XPCA XPCB XPA XPB XPBP XPBNC XPBPC}
-        row     ota_n   down  top     *         {XNKA XNKB XNT XNCA XNCB XNA XNB XRA XRB XNIFE XNBP
+        row     ota_p   down  top     pmos:VDD  {XPA XPCA XPCB XPB XPBP XPBNC XPBPC}
+        row     ota_n   down  top     *         {XNKA XNCA XNA XNB XNCB XNKB XRA XRB XNT XNIFE XNBP
                                                  XNBPC XNBNC}
         row     pair    down! top     nmos      {dummy:XNIN XNIN:4 XNREF:4 dummy:XNIN}
         channel ports   -     -       -         {INN}

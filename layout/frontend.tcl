@@ -1460,7 +1460,7 @@ proc draw_wires {} {
             } else {
                 stack $x $ty 2 4
                 set grow [expr {$y > $ty ? 124 : -124}]
-                paint_box m3 [expr {$x - 42}] [expr {$ty - ($grow > 0 ? 42 : -42)}] [expr {$x + 42}] [expr {$ty + $grow}]
+                paint_box m3 [expr {$x - 42}] [expr {$ty - ($grow > 0 ? 33 : -33)}] [expr {$x + 42}] [expr {$ty + $grow}]
             }
         } else {
             # metal3 needs 0.24 um2, so a short pin grows back over its device

@@ -92,7 +92,7 @@ set floorplan {
     clock_buffer {
         row     invert  up    top     *         {XIN XON XIP XOP}
     }
-    delay_stage {
+    delay_* {
         row     pull_n  up    top     *         {XI XN XTN XBN XON}
         row     pull_p  down  top     *         {XC XP XTP XBP XOP}
     }
@@ -108,12 +108,12 @@ set floorplan {
     }
     vb_shift {
         channel ports   -     -       -         {}
-        row     invert  up    top     *         {XINN XDLN XNSG XNCG XNSGB XNCGB XINP XDLP}
-        row     restore down  top     *         {XCGB XCG XRG XRGB}
+        row     restore down  top     *         {XCG XNCG XRG XRGB XNCGB XCGB}
+        row     invert  down  top     *         {XINN XDLN XNSG XNSGB XINP XDLP}
     }
     vb_gate {
         channel ports   -     -       -         {}
-        row     drive   down  bottom  *         {XSH XND XNC XNV XPV XPC XPU}
+        row     drive   down  bottom  *         {XND XNC XSH XPU XPC}
     }
     reset_levels {
         channel ports   -     -       -         {}
@@ -123,8 +123,8 @@ set floorplan {
     }
     phi_drive {
         channel ports   -     -       -         {}
-        row     sink    up    top     nmos      {XEN XMRF XMRI XMRE XMRC XMRA XMFE XMFC XMPV}
-        row     pull    down  top     *         {XEP XCRMP XMPS XMFD XMPU}
+        row     sink    up    top     nmos      {XMFE XMFG XMFC XMRC XMRA XMRE XMRF XMRI XEN}
+        row     pull    down  top     *         {XMPU XMFD XMPS XCRMP XEP}
     }
     reset_driver {
         row     bias    down  top     *         {XNRB XNRBC XNIH XNIL XNVT XNVP XNVN XNVC XMRH XMRL:2
@@ -555,7 +555,10 @@ proc dummy_split {base} {
 proc plan_bands {name} {
     global floorplan plan devices parts part_order placed parts_taken bands centroid rule
     set devices [instances $name]
-    set plan [expr {[dict exists $floorplan $name] ? [dict get $floorplan $name] : {}}]
+    set plan {}
+    dict for {pattern rows} $floorplan {
+        if {[string match $pattern $name]} {set plan $rows; break}
+    }
     set parts {}
     set part_order {}
     set placed {}

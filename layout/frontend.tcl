@@ -52,18 +52,19 @@ set supplies {VSS VDD VB}
 # Floorplan
 # ----------------------------------------------------------------------------
 
-# Rows of each subcircuit from the bottom up, with a wiring channel between
-# two rows and at both ends. A row gives the side its pins take when both
-# channels would do (with a !, every pin but those on metal4), which child
-# blocks face; the side of its gate contacts (top/bottom puts the gates at
-# the top and the devices at the bottom of the row); the kind of part it
-# takes (with the body for pmos and resistors); and instance patterns, glob
-# style. NAME:N splits a device into N equal parts, NAME:N:K places the next
-# K of them, and dummy:NAME adds a shorted copy of one of NAME's parts. A
-# channel line puts the nets it names on metal4; at the edge of a block they
-# are left open for the level above to join. A block's ports leave at the
-# top, or at the bottom when its first line is the channel named ports.
-# Instances that no row names fill rows of their own above the others.
+# Rows of each subcircuit (the first glob pattern that matches its name)
+# from the bottom up, with a wiring channel between two rows and at both
+# ends. A row gives the side its pins take when both channels would do (with
+# a !, every pin but those on metal4), which child blocks face; the side of
+# its gate contacts (top/bottom puts the gates at the top and the devices at
+# the bottom of the row); the kind of part it takes (with the body for pmos
+# and resistors); and instance patterns, glob style. NAME:N splits a device
+# into N equal parts, NAME:N:K places the next K of them, and dummy:NAME
+# adds a shorted copy of one of NAME's parts. A channel line puts the nets
+# it names on metal4; at the edge of a block they are left open for the
+# level above to join. A block's ports leave at the top, or at the bottom
+# when its first line is the channel named ports. Instances that no row
+# names fill rows of their own above the others.
 set floorplan {
     frontend {
         row     amp     up    top     *         {XOTA}

@@ -28,7 +28,7 @@ snap internal
 array set rule {
     pin_w        60
     pin_out      60
-    track_w      40
+    track_w      28
     track_pitch  140
     supply_w     160
     riser_gap    100

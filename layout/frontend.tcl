@@ -79,7 +79,7 @@ set floorplan {
         row     ota_p   down  top     pmos:VDD  {XPA XPCA XPCB XPB XPBP XPBNC XPBPC}
         row     ota_n   down  top     *         {XNKA XNCA XNA XNB XNCB XNKB XRA XRB XNT XNIFE XNBP
                                                  XNBPC XNBNC}
-        row     pair    down! top     nmos      {dummy:XNIN XNIN:4 XNREF:4 dummy:XNIN}
+        row     pair    down! top     nmos      {dummy:XNIN XNIN:2 XNREF:2 dummy:XNIN}
         channel ports   -     -       -         {INN}
     }
     vb_pump {
@@ -147,7 +147,7 @@ set inline {}
 
 # Order of the input pair halves along a row named pair (A first pattern).
 # The gap in the middle lets the amplifier's other ports cross the row.
-set centroid {A B B A | A B B A}
+set centroid {A B | B A}
 
 # ----------------------------------------------------------------------------
 # Schematic
@@ -1455,8 +1455,20 @@ proc draw_wires {} {
             paint_box m3 [expr {[tcl::mathfunc::min {*}$xs] - 38}] [expr {$ty - 33}] \
                 [expr {[tcl::mathfunc::max {*}$xs] + 38}] [expr {$ty + 33}]
         }
+        set y [lindex [lsort -integer -index 1 [lmap y $span {list $y [expr {abs($y - $ty)}]}]] 0 0]
+
+        # A metal4 pin would cross another net's metal4 bar, so it turns to
+        # metal3 just outside the channel.
+        set bars [lsearch -all -inline -not -exact [dict get [lindex $bands $j] bar] $net]
+        if {$from == 4 && !$bar && !$open && [llength $bars]} {
+            set edge [expr {$y > $ty ? [dict get [lindex $bands $j] y1] + 60 : [dict get [lindex $bands $j] y0] - 60}]
+            vwire m4 $x $y $edge $rule(pin_w)
+            via 3 $x $edge
+            set y $edge
+            set from 3
+        }
+
         if {$from == 4} {
-            set y [lindex [lsort -integer -index 1 [lmap y $span {list $y [expr {abs($y - $ty)}]}]] 0 0]
             vwire m4 $x $y $ty $rule(pin_w)
             if {$bar || $open} {
             } elseif {[llength $near]} {
@@ -1468,7 +1480,6 @@ proc draw_wires {} {
             }
         } else {
             # metal3 needs 0.24 um2, so a short pin grows back over its device
-            set y [lindex [lsort -integer -index 1 [lmap y $span {list $y [expr {abs($y - $ty)}]}]] 0 0]
             if {$from == 2} {via 2 $x $y}
             set end [expr {$y > $ty ? max($y, $ty + 124) : min($y, $ty - 124)}]
             vwire m3 $x $end $ty $rule(pin_w)

@@ -514,7 +514,7 @@ proc expand_pattern {pattern filter gates} {
     }
     set count 1
     set take ""
-    regexp {^(.*):(\d+)(?::(\d+))?$} $pattern -> pattern count take
+    regexp {^([^:]*):(\d+)(?::(\d+))?$} $pattern -> pattern count take
     if {$take eq ""} {set take $count}
     set names {}
     foreach name [lsort [dict keys $devices]] {
@@ -543,7 +543,7 @@ proc dummy_split {base} {
     global plan
     foreach {type name side gates filter patterns} $plan {
         foreach pattern $patterns {
-            if {[regexp {^(.*):(\d+)} $pattern -> device count] && $device eq $base} {return $count}
+            if {[regexp {^([^:]*):(\d+)} $pattern -> device count] && $device eq $base} {return $count}
         }
     }
     return 1

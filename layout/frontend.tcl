@@ -118,8 +118,8 @@ set floorplan {
     }
     reset_levels {
         channel ports   -     -       -         {}
-        row     mirror  up    top     *         {XNRB XNRBC XNIH XNIL XNVT XNVC XMRL:4:2 XPVM XPVO}
-        row     follow  down  top     *         {XNVP XNVN XMRH XMRL:4:2 XCVR}
+        row     mirror  up    top     *         {XNRB XNRBC XNIH XNIL XNVT XNVC XPVM XPVO}
+        row     follow  down  top     *         {XNVP XNVN XMRH XMRL:2 XCVR}
         row     shift   down  top     *         {XPRB XPIH XPIL XPHR XPLR XCHG XCLG}
     }
     phi_drive {

@@ -107,12 +107,12 @@ set floorplan {
     pullup_enable {
         row     gate    up    top     *         {XPAN XPBN XPCN XPAP XPBP XPCP}
     }
-    vb_shift {
+    vb_shift* {
         channel ports   -     -       -         {}
         row     restore down  top     *         {XCG XNCG XRG XRGB XNCGB XCGB}
         row     invert  down  top     *         {XINN XDLN XNSG XNSGB XINP XDLP}
     }
-    vb_gate {
+    vb_gate* {
         channel ports   -     -       -         {}
         row     drive   down  bottom  *         {XND XNC XSH XPU XPC}
     }

@@ -164,9 +164,15 @@ not built yet, the entry says so, and signoff/pending lists the part.
        configuration, so a drawn circuit can miss 120 MHz while the
        schematic row passes.
      - high
-     - The analog configuration will hold all four rows, with the 20
-       mismatch samples, and their benches will run on the extracted netlist.
-     - Not built yet: the layout is a later step; listed in signoff/pending.
+     - The receiver's configuration takes the front end's extracted netlist
+       for every bench once the drawn driver runs its reset, so all four rows
+       and the 20 mismatch samples bind on the layout. The drawn front end's
+       own configuration holds pedestal_drawn.
+     - Partly built: the front end is drawn, DRC clean and LVS matched
+       (signoff/frontend.toml), but on its extracted netlist the reset
+       driver stalls, so the receiver's rows still run on the schematic.
+       Listed in signoff/pending as ``frontend_layout`` and
+       ``frontend:spec:pedestal_drawn``.
    * - 12
      - At ss_cold the minimum switch turns off at 1.44 V with its source at
        VREF = 0.7 V, so a 1.62 V gate leaves 0.18 V of drive; the periodic

@@ -386,6 +386,64 @@ Power, limit 0.7 mW at tt (prbs7 bench):
        current only on its edges (under 0.1 µA in the quiet part of the
        window), so the cut must come from switched capacitance.
 
+1.8 Layout
+----------
+
+The failures below were met while layout/frontend.tcl was brought to DRC
+clean and LVS matched, and the last ones on the extracted netlist
+(``signoff sim signoff/frontend.toml frontend``, parasitic capacitance only).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Magic merged devices that sat on one another.
+     - Identical generated cells were all placed at the origin first.
+     - Each generated cell is placed at its own spot as it is made.
+   * - The MIM generator refused small capacitors.
+     - Sides under 2 µm need ``wmin 1 lmin 1``, and LVS then may swap the
+       plates of a small MIM.
+     - The parameters are passed, and a MIM's top plate is found by its
+       contact.
+   * - DRC errors met3.6, capm.11, capm.2b and via2 spacing.
+     - Short metal3 pieces, metal3 close to MIM plates, and via2 where pins
+       of one net met from both sides of a channel.
+     - Minimum-area patches, a keep-out around every MIM, and one via per
+       pin side.
+   * - A gate was left floating, and in some floorplans IN was shorted to
+       OUT.
+     - A metal3 pin bridged to Cf's metal4 IN bar, and Cf's OUT plate pin
+       on metal4 crossed that bar.
+     - Such pins turn to metal3 just outside the channel.
+   * - Floorplan patterns of the form NAME:N:K were never matched.
+     - A greedy pattern read the wrong name, so those devices fell into
+       spare rows.
+     - The name is read up to the first colon.
+   * - VB sagged to 1.84 V on the extracted netlist.
+     - The level-shift nodes PULL_G, PULL_GB and STALL_G ran 90 to 130 µm
+       across the driver.
+     - The shifts sit beside their loads: VB 2.03 V at tt.
+   * - On the extracted netlist the switches close 2 ns late at tt, PHW
+       peaks at 0.30 V and PHI at 1.34 V against a turn-off level of
+       1.43 V, and the bench finds no knee.
+     - The driver's nets carry 10 to 70 fF of wiring where the schematic
+       assumed about 2 fF. Its minimum gates, long-L stages and starved
+       stages on 3 to 5 fF MIMs slow down several times, and the level
+       shift's coupling ratio and VCAS's weak bias fail first.
+     - Not fixed. Four floorplans of a split driver gave windows of 6.60 to
+       6.77 ns and pedestals of 0.09 to 1.97 fC at tt. The driver must be
+       sized for its wiring; listed in signoff/pending.
+   * - With the driver's wiring removed, the amplifier's own wiring still
+       gave a pedestal of 0.9 to 1.2 fC.
+     - 10 to 16 fF on the folding and mirror nodes (FA, FB, X, DA, DB). On
+       the schematic, 5 fF on each moves the pedestal from 0.012 to
+       0.022 fC and 10 fF to 0.12 fC.
+     - Not fixed: the amplifier must tolerate about 15 fF on those nodes,
+       or be drawn tighter.
+
 2 Bench CPU time
 ================
 

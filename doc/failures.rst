@@ -400,19 +400,16 @@ clean and LVS matched, and the last ones on the extracted netlist
    * - Failure
      - Cause
      - Fix
-   * - Magic merged devices that sat on one another.
-     - Identical generated cells were all placed at the origin first.
-     - Each generated cell is placed at its own spot as it is made.
    * - The MIM generator refused small capacitors.
      - Sides under 2 µm need ``wmin 1 lmin 1``, and LVS then may swap the
        plates of a small MIM.
      - The parameters are passed, and a MIM's top plate is found by its
        contact.
-   * - DRC errors met3.6, capm.11, capm.2b and via2 spacing.
-     - Short metal3 pieces, metal3 close to MIM plates, and via2 where pins
-       of one net met from both sides of a channel.
-     - Minimum-area patches, a keep-out around every MIM, and one via per
-       pin side.
+   * - DRC errors capm.11 and capm.2b, and also met3.6 and via2 spacing.
+     - Metal3 ran close to MIM plates; short metal3 pieces and via2 where
+       pins of one net met from both sides of a channel.
+     - Metal3 keeps 1.34 µm from every MIM plate; the other errors were
+       cleared in the wiring scheme, and both DRC decks are now clean.
    * - A gate was left floating, and in some floorplans IN was shorted to
        OUT.
      - A metal3 pin bridged to Cf's metal4 IN bar, and Cf's OUT plate pin

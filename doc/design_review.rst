@@ -218,7 +218,9 @@ not built yet, the entry says so, and signoff/pending lists the part.
        without moving the charge on IN.
      - ``prbs7`` bench, which prints OUT at a 0.25 µA '1' after a 2 µA
        '1' and after a '0' (``weak_after_strong_mv``,
-       ``weak_after_zero_mv``), at every corner.
+       ``weak_after_zero_mv``), at every corner. At ss_cold on the
+       schematic the '1' after a 2 µA '1' reads 20.8 mV above VREF against
+       19.0 mV after a '0', and all 127 bits are right.
    * - 17
      - With the ramp inside the phase, the wide switch's release had too
        little time to drain through the minimum switch.

@@ -316,7 +316,8 @@ The pedestal, limit 0.15 fC at every corner:
        at tt.
      - Kept. With the amplifier's later folding sources the same driver
        reads 0.121 at tt, 0.021 at ss_cold, 0.242 at ss_hot and 0.136 at
-       ff_cold.
+       ff_cold, and with the wire estimates taken out of the schematic once
+       the front end was drawn, 0.063, 0.093, 0.294 and 0.143.
    * - Driver split into starved delay stages, replica levels and a PHI
        drive, with the current sources on a filtered copy of NB.
      - 0.295 fC at tt, 0.752 at ss_hot.

@@ -432,8 +432,15 @@ clean and LVS matched, and the last ones on the extracted netlist
        stages on 3 to 5 fF MIMs slow down several times, and the level
        shift's coupling ratio and VCAS's weak bias fail first.
      - Not fixed. Four floorplans of a split driver gave windows of 6.60 to
-       6.77 ns and pedestals of 0.09 to 1.97 fC at tt. The driver must be
-       sized for its wiring; listed in signoff/pending.
+       6.77 ns and pedestals of 0.09 to 1.97 fC at tt. A driver sized for
+       the wiring (larger gates, 21 to 36 fF timing MIMs, a 44 fF shift
+       capacitor) found every event on the extracted netlist at tt, but
+       with a 7.19 ns window, VB 0.22 V above VDD, a 1.65 fC pedestal and
+       twice the clocked power, because PHI's 31 fF of wiring slows its
+       ramp to 0.14 to 0.20 V/ns; it also raised the schematic pedestal at
+       ss_hot to 0.549 fC, so it was not kept. The driver must be drawn as
+       small blocks with short nets and sized for what remains; listed in
+       signoff/pending.
    * - With the driver's wiring removed, the amplifier's own wiring still
        gave a pedestal of 0.9 to 1.2 fC.
      - 10 to 16 fF on the folding and mirror nodes (FA, FB, X, DA, DB). On

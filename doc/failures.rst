@@ -457,41 +457,56 @@ clean and LVS matched, and the last ones on the extracted netlist
 2 Bench CPU time
 ================
 
-The CPU time of each row bench at tt is listed below, as ngspice's total
-analysis time on one thread (model loading not included), from
-``signoff sim signoff/gandump.toml BENCH --corner tt`` on the schematic.
+The CPU time of each CI bench at its slowest corner is listed below, as
+ngspice's total analysis time on one thread (model loading not included),
+from one ``.ci/run`` on a clean clone, on the schematic except where the
+extracted layout is named.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 20 60
+   :widths: 16 14 12 58
 
    * - Bench
+     - Slowest corner
      - CPU, s
      - Content
    * - prbs7
-     - 817
+     - ff_cold
+     - 973
      - whole receiver with the logic as transistors, calibration and 127 bits
    * - threshold
-     - 234
-     - whole receiver, calibration and six windows at codes 8 and 15
+     - ff_cold
+     - 528
+     - whole receiver, calibration and six windows at codes 8 and 15, with
+       trtol = 1
    * - overload
-     - 206
+     - ff_cold
+     - 242
      - whole receiver, calibration, a 20 µA bit and a dark bit
+   * - frontend (extracted)
+     - ss_cold
+     - 60
+     - drawn front end alone in periodic operation
    * - pedestal
-     - 21 per run
-     - one release and one window; 21 runs at tt with the samples
-   * - startup
-     - 19
-     - four start-up cases of the bias
-   * - ac
-     - 5
-     - seven ac runs in three states
+     - ff_cold
+     - 39
+     - front end in periodic operation; 21 runs at tt with the samples
    * - noise
-     - 4
-     - two ac and four .noise runs; the post step takes 10 s more
+     - tt
+     - 23
+     - ac and .noise runs and one StrongARM decision
+   * - ac
+     - ff_cold
+     - 18
+     - ac runs in three states
+   * - startup
+     - tt
+     - 12
+     - four start-up cases of the bias
    * - logic
+     - none
      - 2
      - Icarus runs of the RTL, the gate level and the reset test
 
-Over the four corners and the 20 pedestal samples this is about 95 CPU-minutes, so a CI run on 8 cores
-is bounded by the prbs7 bench at its slowest corner.
+The whole ``.ci/run`` took 20.5 minutes of wall time on 8 cores (127
+CPU-minutes), and the prbs7 bench at ff_cold bounds it.

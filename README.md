@@ -35,7 +35,45 @@ block. `make layout` writes build/layout/frontend.gds and the picture below
 
 ## Results
 
-RESULTS_TABLE
+The table gives each row of the specification with its figure at the typical
+corner (tt, 1.8 V, 27 °C), the worst of the other three locked corners, its
+limit and whether it is met at every corner. Every analog figure comes from
+the schematic: transistor netlists of the blocks with junction areas, and
+without wire estimates in the front end, whose wiring now comes from its
+layout. The receiver's rows do not run on the extracted front end yet,
+because its reset driver stalls there (see below). The logic rows come from
+Icarus runs of the RTL and of the logic cell's netlist read back into
+Verilog. All figures were printed by one `.ci/run` from a clean clone
+(`make test`, which runs `signoff run` on both configurations), which ended
+SIGNOFF OPEN with every miss on the pending list.
+
+| Row | Bench | tt | Worst other corner | Limit | Met | Source |
+|---|---|---|---|---|---|---|
+| pedestal | pedestal | 0.063 fC | 0.294 fC at ss_hot | ≤ 0.15 fC | no, at ss_hot | schematic |
+| pedestal_sigma | pedestal, 20 samples | 0.197 fC | typical only | ≤ 0.04 fC | no | schematic |
+| noise (.noise estimate) | noise | 0.089 fC | 0.096 fC at ss_hot | ≤ 0.1 fC | yes | schematic |
+| bandwidth | ac | 212 MHz | 177 MHz at ss_hot | ≥ 120 MHz | yes | schematic |
+| phase_margin | ac | 61.3° | 58.4° at ss_cold | ≥ 55° | yes | schematic |
+| threshold_error | threshold | 0.027 fC | 0.059 fC at ss_hot | ≤ 0.15 fC | yes | schematic |
+| power | prbs7 | 0.697 mW | typical only (0.828 mW at ff_cold) | ≤ 0.7 mW | yes, thin | schematic |
+| prbs_typical | prbs7 | 127 bits | typical only | 127 bits | yes | schematic |
+| prbs_corners | prbs7 | 127 bits | 127 bits at every corner | 127 bits | yes | schematic |
+| startup | startup | 2.83 µs | 4.40 µs at ss_cold | ≤ 10 µs | yes | schematic |
+| overload (stretch) | overload | dark bit right | wrong at ss_cold and ss_hot | 1 bit | no (stretch, gates nothing) | schematic |
+| logic_bench | logic | 0 failures | no corner | 0 | yes | RTL and gate level |
+| logic_reset | logic | 0 unknown outputs | no corner | 0 | yes | gate level |
+| pedestal_drawn | frontend (analog configuration) | no value | no value at any corner | ≤ 0.15 fC | no | extracted layout |
+| ber, ber_stretch, model_agreement | model | not built | | | no | |
+| flow_violations, flow_setup_slack, flow_hold_slack | flow | not built | | | no | |
+
+The drawn front end is DRC clean in Magic and in the kit's KLayout deck, and
+LVS matches its schematic, at 276 × 272 µm. On its extracted netlist the
+reset driver's nets carry 10 to 70 fF of wiring where the schematic assumed
+about 2 fF, so the switches close 2 ns late at tt and the bench finds no
+knee: pedestal_drawn has no value. The noise figure is the estimate of
+section 5 of the datasheet, StrongARM term included. Everything not met or
+not built yet is listed in signoff/pending, which CI prints, with the
+attempts made in doc/failures.rst.
 
 ## Use
 

@@ -85,7 +85,7 @@ comparator's bench.
    * - 0
      - the comparator's track switches open and the StrongARM evaluates its
        held inputs
-   * - 0.34
+   * - 0.31
      - both reset switches close, their gates pulled towards VB
    * - 0.41
      - decision latched on DEC
@@ -93,20 +93,20 @@ comparator's bench.
      - new DAC code, during a calibration only
    * - 0.60
      - the minimum switch's gate PHI reaches VB
-   * - 1.02
+   * - 1.01
      - the wide switch opens, and the dummy on IN takes back its charge
    * - 1.13
      - the comparator's VREF-side track switch closes
    * - 1.47
      - PHI drops fast towards the knee
-   * - 1.65
-     - PHI at the knee, 0.35 V above the switch's turn-off, then ramps at
-       0.46 V/ns
+   * - 1.66
+     - PHI at the knee, 0.33 V above the switch's turn-off, then ramps at
+       0.50 V/ns
    * - 2.0
      - CLK falls; DEC is captured into DOUT and the search
-   * - 2.18
+   * - 2.13
      - the minimum switch is off and integration starts (a window of
-       7.82 ns)
+       7.87 ns)
    * - 3.3
      - the comparator's OUT-side track switch closes, after the minimum
        switch is off, so its held charge does not reach IN
@@ -114,8 +114,8 @@ comparator's bench.
      - next sample
 
 The gates of the reset switches swing to VB, a rail pumped from CLK inside
-the front end, which stands 0.41 to 0.46 V above VDD at the locked corners
-with 25 to 47 mV of ripple. The minimum switch then has at least 0.46 V of
+the front end, which stands 0.41 to 0.47 V above VDD at the locked corners
+with 25 to 45 mV of ripple. The minimum switch then has at least 0.46 V of
 gate drive left above its turn-off at every locked corner.
 
 3.2 Threshold
@@ -155,46 +155,47 @@ the schematic.
      - ss_cold
      - ff_cold
    * - both switches close, ns
-     - 0.51
-     - 0.24
+     - 0.48 and 0.50
+     - 0.23 and 0.24
    * - PHI at VB, ns
-     - 0.80
-     - 0.51
+     - 0.79
+     - 0.50
    * - wide switch opens, ns
-     - 1.25
-     - 0.90
+     - 1.24
+     - 0.89
    * - drop starts, ns
      - 1.80
      - 1.34
    * - knee, ns
-     - 1.89
-     - 1.59
+     - 1.90
+     - 1.60
    * - knee above turn-off, V
-     - 0.34
-     - 0.34
+     - 0.33
+     - 0.31
    * - ramp, V/ns
-     - 0.39
-     - 0.40
+     - 0.42
+     - 0.46
    * - minimum switch off, ns
-     - 2.47
-     - 2.07
+     - 2.43
+     - 2.01
    * - window, ns
-     - 7.53
-     - 7.93
+     - 7.57
+     - 7.99
    * - gate drive above turn-off, wide and minimum switch, V
-     - 0.60 and 0.55
-     - 1.08 and 1.06
+     - 0.62 and 0.56
+     - 1.10 and 1.08
    * - VB above VDD, V, and ripple, mV
-     - 0.46 and 27
-     - 0.42 and 47
+     - 0.47 and 25
+     - 0.43 and 45
    * - periodic pedestal, fC
-     - −0.021
-     - 0.136
+     - −0.093
+     - 0.143
 
-At ss_cold the wide switch's release has 0.55 ns to drain through the
-minimum switch before the drop starts, and the minimum switch opens 0.47 ns
+At ss_cold the wide switch's release has 0.56 ns to drain through the
+minimum switch before the drop starts, and the minimum switch opens 0.43 ns
 after CLK falls, inside the 0.5 ns allowed. At ff_cold the same phase ends
-0.07 ns after CLK falls.
+0.01 ns after CLK falls. The knee stands 0.31 to 0.33 V above turn-off,
+a little under the 0.35 V that the plan asks for.
 
 4 Blocks
 ========

@@ -505,8 +505,9 @@ extracted layout is named.
      - four start-up cases of the bias
    * - logic
      - none
-     - 2
-     - Icarus runs of the RTL, the gate level and the reset test
+     - not timed
+     - Icarus runs of the RTL, the gate level and the reset test, a few
+       seconds of wall time
 
 The whole ``.ci/run`` took 20.5 minutes of wall time on 8 cores (127
 CPU-minutes), and the prbs7 bench at ff_cold bounds it.

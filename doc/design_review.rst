@@ -109,8 +109,8 @@ not built yet, the entry says so, and signoff/pending lists the part.
        current and a MIM capacitor.
      - ``frontend`` bench (pedestal, knee and ramp) at every corner and over
        20 mismatch samples. With the driver on VB (findings 12 and 18) the
-       knee stands 0.33 to 0.35 V above turn-off and the ramp runs at 0.39
-       to 0.47 V/ns; the pedestal misses at ss_hot (0.242 fC) and is listed
+       knee stands 0.31 to 0.33 V above turn-off and the ramp runs at 0.42
+       to 0.50 V/ns; the pedestal misses at ss_hot (0.294 fC) and is listed
        in signoff/pending.
    * - 9
      - A half step that raises the search threshold ends the search one code
@@ -232,8 +232,10 @@ not built yet, the entry says so, and signoff/pending lists the part.
    * - 18
      - A knee 0.15 V above turn-off left 59% of the drop's charge on IN.
      - high
-     - The knee comes from a replica of the minimum switch and sits at least
-       0.35 V above turn-off, and the ramp from it takes about 1 ns.
+     - The knee comes from a replica of the minimum switch, and the ramp
+       from it takes about 1 ns. On the schematic the knee stands 0.31 to
+       0.33 V above turn-off at the locked corners, a little under the
+       0.35 V asked for.
      - ``frontend`` bench (knee above turn-off, ramp slope).
    * - 19
      - The noise budget did not close with the StrongARM term.

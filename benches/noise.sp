@@ -43,6 +43,10 @@ Rgn      vb_force xdut.xcmp.gn 1
 Rgp_on   vb_force xdut.xcmp.gp 1
 Rgp_off  xdut.xcmp.gp 0 1e15
 
+* In reset the minimum switch's gate is held at VB as well, because the
+* driver's level shift holds no level at dc.
+Rphi     vb_force xdut.xfe.phi 1e15
+
 * VREF driven through 1 F for the noise gain, then cut away
 Cinject  xdut.vref vref_inject 1
 Vinject  vref_inject 0 dc 0 ac 0
@@ -193,6 +197,15 @@ end
 alter @vclk[dc] = $vdd_value
 alter rgn = 1
 alter rgp_off = 1
+alter rphi = 1
+op
+let in_offset_reset = v(in) - v(xdut.vref)
+echo "in_offset_reset = $&in_offset_reset"
+if abs(in_offset_reset) > 0.005
+  echo "error: IN is more than 5 mV from VREF at the operating point in reset"
+  let failed = missing_vector
+  quit 1
+end
 noise v(in,xdut.vref) itest dec 20 100 10g 1
 setplot previous
 wrdata reset.dat all

@@ -290,8 +290,9 @@ against 0.544 mV (ratio 1.14), on the schematic.
 
 The whole receiver was run over five fixed-seed mismatch samples at tt
 (``make mismatch``, the threshold and prbs7 benches with ``--samples 5``), on
-the schematic. The table gives the nominal run and the range over the
-samples.
+the schematic as it stood with the front end's wire estimates (5 fF on IN
+and OUT, 2 fF on PHI, PHW and PHD), before the layout replaced them. The
+table gives the nominal run and the range over the samples.
 
 .. list-table::
    :header-rows: 1

@@ -259,7 +259,8 @@ not built yet, the entry says so, and signoff/pending lists the part.
 The locked corners move process, supply, temperature and passives together.
 Each block's bench was also run once, outside CI, at four crossings within
 the specification's ranges (benches/crossed.toml, ``make crossed``), on the
-schematic. The table gives what failed and where each case stands.
+schematic as it stood with the front end's wire estimates, before the layout
+replaced them. The table gives what failed and where each case stands.
 
 .. list-table::
    :header-rows: 1

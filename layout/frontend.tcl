@@ -69,9 +69,8 @@ set floorplan {
     frontend {
         row     amp     up    top     *         {XOTA}
         channel in_ch   -     -       -         {IN}
-        row     near    up    top/bottom *      {XCF XSD XSW XSM XDRV/XPHI XDRV/XSHP XDRV/XPE XDRV/XCB
-                                                 XDRV/XST XDRV/XD1}
-        row     far     down  bottom  *         {XDRV XDRV/XGW XDRV/XSHD XDRV/XWE XDRV/XD2 XDRV/XLV XPMP}
+        row     near    up    top/bottom *      {XCF XSD XSW XSM}
+        row     far     down  bottom  *         {XDRV XDRV/XGW XDRV/XSHD XPMP}
     }
     ota {
         row     ota_cap down  top     cap       {XC*}
@@ -90,42 +89,14 @@ set floorplan {
         row     bias    up    top     *         {XBN XGN1 XGN2 XVN XBP XGP XVP}
         row     store   down  top     cap       {XCRES XCG XCV}
     }
-    clock_buffer {
-        row     invert  up    top     *         {XIN XON XIP XOP}
-    }
-    delay_* {
-        row     pull_n  up    top     *         {XI XN XTN XBN XON}
-        row     pull_p  down  top     *         {XC XP XTP XBP XOP}
-    }
-    stall_detect {
-        row     stage   up    top     *         {XI XN XP XC}
-    }
-    wide_enable {
-        row     pull_n  up    top     nmos      {XDAN XDBN XWAN XWBN XLAN XLBN}
-        row     pull_p  down  top     pmos:VDD  {XDAP XDBP XWAP XWBP XLAP XLBP}
-    }
-    pullup_enable {
-        row     gate    up    top     *         {XPAN XPBN XPCN XPAP XPBP XPCP}
-    }
-    vb_shift* {
+    vb_shift {
         channel ports   -     -       -         {}
         row     restore down  top     *         {XCG XNCG XRG XRGB XNCGB XCGB}
         row     invert  down  top     *         {XINN XDLN XNSG XNSGB XINP XDLP}
     }
-    vb_gate* {
+    vb_gate {
         channel ports   -     -       -         {}
         row     drive   down  bottom  *         {XND XNC XSH XPU XPC}
-    }
-    reset_levels {
-        channel ports   -     -       -         {}
-        row     mirror  up    top     *         {XNRB XNRBC XNIH XNIL XNVT XNVC XPVM XPVO}
-        row     follow  down  top     *         {XNVP XNVN XMRH XMRL:2 XCVR}
-        row     shift   down  top     *         {XPRB XPIH XPIL XPHR XPLR XCHG XCLG}
-    }
-    phi_drive {
-        channel ports   -     -       -         {}
-        row     sink    up    top     nmos      {XMFE XMFG XMFC XMRC XMRA XMRE XMRF XMRI XEN}
-        row     pull    down  top     *         {XMPU XMFD XMPS XCRMP XEP}
     }
     reset_driver {
         row     bias    down  top     *         {XNRB XNRBC XNIH XNIL XNVT XNVP XNVN XNVC XMRH XMRL:2

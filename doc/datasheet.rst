@@ -73,7 +73,8 @@ The pins of the ``receiver`` subcircuit are listed below.
 
 Each bit takes one clock period. The events are listed below, counted from
 the CLK rising edge, as simulated at tt on the schematic by the front end's
-bench (benches/frontend.sp, ``signoff sim signoff/gandump.toml pedestal --corner tt``) and the
+bench (benches/frontend.sp, run as
+``signoff sim signoff/gandump.toml pedestal --corner tt``) and the
 comparator's bench.
 
 .. list-table::

@@ -249,7 +249,10 @@ not built yet, the entry says so, and signoff/pending lists the part.
        2.6 V across its oxide.
      - high
      - Gates of such pfets swing between VB and VB − VDD through bootstrapped
-       level shifts, which hold a defined level with CLK low at dc.
+       level shifts. The driver's shifts hold a level at dc with CLK low but
+       not with CLK high, so the first edge after the operating point still
+       puts 2.73 V (tt) to 2.95 V (ff_cold) across an oxide, and 2.08 V
+       stays at ff_cold. Not closed; listed as ``frontend_oxide``.
      - ``frontend`` bench (largest gate-oxide and drain-source voltage of any
        device over the run) at every corner and at 1.98 V supply.
 

@@ -509,5 +509,5 @@ extracted layout is named.
      - Icarus runs of the RTL, the gate level and the reset test, a few
        seconds of wall time
 
-The whole ``.ci/run`` took 20.5 minutes of wall time on 8 cores (127
+The whole ``.ci/run`` took 22 minutes of wall time on 8 cores (134
 CPU-minutes), and the prbs7 bench at ff_cold bounds it.

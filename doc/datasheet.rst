@@ -65,6 +65,13 @@ The pins of the ``receiver`` subcircuit are listed below.
      - out
      - high once a calibration has finished and its code is applied
 
+The power row of the specification (0.7 mW or less at tt, 1.8 V, 27 °C) is
+met on the schematic with the outputs loaded as in the prbs7 bench: DOUT and
+DCLK each by one kit flip-flop input (sky130_fd_sc_hd__dfrtp_1, on the same
+supply) and 5 fF, and CODE and DONE unloaded. The figure is thin, and more
+load on DCLK, which switches at 100 MHz, adds C·VDD²·f, about 3 µW for each
+10 fF at 1.8 V.
+
 3 Operation
 ===========
 
@@ -118,6 +125,10 @@ The gates of the reset switches swing to VB, a rail pumped from CLK inside
 the front end, which stands 0.41 to 0.47 V above VDD at the locked corners
 with 25 to 45 mV of ripple. The minimum switch then has at least 0.46 V of
 gate drive left above its turn-off at every locked corner.
+
+The receiver is simulated from an operating point with CLK high, or from a
+supply ramp, because an operating point with CLK low leaves VB below its
+stated range and raises the supply power.
 
 3.2 Threshold
 -------------
@@ -191,6 +202,11 @@ the schematic.
    * - periodic pedestal, fC
      - −0.093
      - 0.143
+
+The periodic pedestal above comes from the front end's own bench, which
+loads the front end with stand-ins for the comparator (track switches and
+hold capacitors) and for the DAC (15 fF). With the receiver's own comparator
+and DAC the pedestal row of the specification also fails at ss_cold.
 
 At ss_cold the wide switch's release has 0.56 ns to drain through the
 minimum switch before the drop starts, and the minimum switch opens 0.43 ns

@@ -169,9 +169,9 @@ not built yet, the entry says so, and signoff/pending lists the part.
        and the 20 mismatch samples bind on the layout. The drawn front end's
        own configuration holds pedestal_drawn.
      - Partly built: the front end is drawn, DRC clean and LVS matched
-       (signoff/frontend.toml), but on its extracted netlist the reset
-       driver stalls, so the receiver's rows still run on the schematic.
-       Listed in signoff/pending as ``frontend_layout`` and
+       (signoff/frontend.toml), and the receiver's rows fail on its
+       extracted netlist, so they are judged on the schematic. Listed in
+       signoff/pending as ``frontend_layout`` and
        ``frontend:spec:pedestal_drawn``.
    * - 12
      - At ss_cold the minimum switch turns off at 1.44 V with its source at

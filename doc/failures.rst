@@ -302,9 +302,9 @@ in signoff/pending with their best figures. The power row was missed by
 estimates left the front end's schematic, which is thin: three of five
 mismatch samples exceed it (datasheet section 6), and on the extracted
 front end the driver's clocked power is 305 µW at tt against 125 µW on the
-schematic, so the row will be missed once the receiver runs on the layout. Each attempt was run on the
-front end's own bench (``frontend``, which gives both pedestal rows) or the
-prbs7 bench, on the schematic.
+schematic, so the row is missed on the drawn front end. Each attempt was
+run on the front end's own bench (``frontend``, which gives both pedestal
+rows) or the prbs7 bench, on the schematic.
 
 The pedestal, limit 0.15 fC at every corner:
 
@@ -397,7 +397,9 @@ Power, limit 0.7 mW at tt (prbs7 bench):
 
 The failures below were met while layout/frontend.tcl was brought to DRC
 clean and LVS matched, and the last ones on the extracted netlist
-(``signoff sim signoff/frontend.toml frontend``, parasitic capacitance only).
+(parasitic capacitance only): alone on the front end's bench
+(``signoff sim signoff/frontend.toml frontend``), and, in the last row,
+inside the whole receiver.
 
 .. list-table::
    :header-rows: 1
@@ -453,6 +455,16 @@ clean and LVS matched, and the last ones on the extracted netlist
        0.022 fC and 10 fF to 0.12 fC.
      - Not fixed: the amplifier must tolerate about 15 fF on those nodes,
        or be drawn tighter.
+   * - With the receiver on the extracted front end, PRBS7, the threshold
+       error, the pedestal, the power and the phase margin in the reset
+       state fail; the integrate state keeps its phase margin and
+       bandwidth.
+     - The wiring of the two rows above: the driver's for the timing and
+       the clocked power, the driver's and the amplifier's for the
+       pedestal, and the amplifier's and OUT's for the phase margin in the
+       reset state.
+     - Not fixed. A repair of the reset driver alone will not restore the
+       phase margin. Listed in signoff/pending as ``frontend_layout``.
 
 2 Bench CPU time
 ================

@@ -40,8 +40,10 @@ corner (tt, 1.8 V, 27 °C), the worst of the other three locked corners, its
 limit and whether it is met at every corner. Every analog figure comes from
 the schematic: transistor netlists of the blocks with junction areas, and
 without wire estimates in the front end, whose wiring now comes from its
-layout. The receiver's rows do not run on the extracted front end yet,
-because its reset driver stalls there (see below). The logic rows come from
+layout. The receiver's rows fail on the extracted front end: PRBS7,
+threshold error, pedestal, phase margin in the reset state and power. The
+receiver's configuration judges them on the schematic until the drawn front
+end meets them (frontend_layout in signoff/pending). The logic rows come from
 Icarus runs of the RTL and of the logic cell's netlist read back into
 Verilog. All figures were printed by one `.ci/run` from a clean clone
 (`make test`, which runs `signoff run` on both configurations), which ended
@@ -49,15 +51,15 @@ SIGNOFF OPEN with every miss on the pending list.
 
 | Row | Bench | tt | Worst other corner | Limit | Met | Source |
 |---|---|---|---|---|---|---|
-| pedestal | pedestal | 0.063 fC | 0.294 fC at ss_hot | ≤ 0.15 fC | no, at ss_hot | schematic |
+| pedestal | pedestal | 0.063 fC | 0.294 fC at ss_hot | ≤ 0.15 fC | no: at ss_hot on the front end's bench, also at ss_cold with the receiver's own comparator and DAC, and on the extracted front end | schematic |
 | pedestal_sigma | pedestal, 20 samples | 0.197 fC | typical only | ≤ 0.04 fC | no | schematic |
 | noise (.noise estimate) | noise | 0.089 fC | 0.096 fC at ss_hot | ≤ 0.1 fC | yes | schematic |
 | bandwidth | ac | 212 MHz | 177 MHz at ss_hot | ≥ 120 MHz | yes | schematic |
-| phase_margin | ac | 61.3° | 58.4° at ss_cold | ≥ 55° | yes | schematic |
-| threshold_error | threshold | 0.027 fC | 0.059 fC at ss_hot | ≤ 0.15 fC | yes | schematic |
-| power | prbs7 | 0.697 mW | typical only (0.828 mW at ff_cold) | ≤ 0.7 mW | yes, thin | schematic |
-| prbs_typical | prbs7 | 127 bits | typical only | 127 bits | yes | schematic |
-| prbs_corners | prbs7 | 127 bits | 127 bits at every corner | 127 bits | yes | schematic |
+| phase_margin | ac | 61.3° | 58.4° at ss_cold | ≥ 55° | on the schematic; fails on the extracted front end in the reset state | schematic |
+| threshold_error | threshold | 0.027 fC | 0.059 fC at ss_hot | ≤ 0.15 fC | on the schematic; fails on the extracted front end | schematic |
+| power | prbs7 | 0.697 mW | typical only (0.828 mW at ff_cold) | ≤ 0.7 mW | on the schematic only, thin; fails on the drawn front end, whose driver draws 305 µW of clocked power at tt against 125 µW on the schematic | schematic |
+| prbs_typical | prbs7 | 127 bits | typical only | 127 bits | on the schematic; fails on the extracted front end | schematic |
+| prbs_corners | prbs7 | 127 bits | 127 bits at every corner | 127 bits | on the schematic; fails on the extracted front end at tt | schematic |
 | startup | startup | 2.83 µs | 4.40 µs at ss_cold | ≤ 10 µs | yes | schematic |
 | overload (stretch) | overload | dark bit right | wrong at ss_cold and ss_hot | 1 bit | no (stretch, gates nothing) | schematic |
 | logic_bench | logic | 0 failures | no corner | 0 | yes | RTL and gate level |
@@ -70,7 +72,17 @@ The drawn front end is DRC clean in Magic and in the kit's KLayout deck, and
 LVS matches its schematic, at 276 × 272 µm. On its extracted netlist the
 reset driver's nets carry 10 to 70 fF of wiring where the schematic assumed
 about 2 fF, so the switches close 2 ns late at tt and the bench finds no
-knee: pedestal_drawn has no value. The noise figure is the estimate of
+knee: pedestal_drawn has no value. In the reset state the amplifier's and
+OUT's wiring lowers the phase margin under 55°, so a repair of the reset
+driver alone will not restore that row; the integrate state keeps its phase
+margin and bandwidth on the layout. On the schematic the power row is met
+with DOUT and DCLK each loaded by one kit flip-flop input and 5 fF and with
+CODE and DONE unloaded, as in the prbs7 bench (datasheet, section 2).
+
+The pedestal figures come from the front end's own bench, which loads the
+front end with stand-ins for the comparator (track switches and hold
+capacitors) and for the DAC (15 fF); the table says where the row fails with
+the receiver's own comparator and DAC. The noise figure is the estimate of
 section 5 of the datasheet, StrongARM term included. Everything not met or
 not built yet is listed in signoff/pending, which CI prints, with the
 attempts made in doc/failures.rst.

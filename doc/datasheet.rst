@@ -206,7 +206,9 @@ the schematic.
 The periodic pedestal above comes from the front end's own bench, which
 loads the front end with stand-ins for the comparator (track switches and
 hold capacitors) and for the DAC (15 fF). With the receiver's own comparator
-and DAC the pedestal row of the specification also fails at ss_cold.
+and DAC the pedestal row of the specification also fails at ss_cold, in a
+run of the analog core on the schematic that no bench of the project
+repeats yet.
 
 At ss_cold the wide switch's release has 0.56 ns to drain through the
 minimum switch before the drop starts, and the minimum switch opens 0.43 ns

@@ -301,10 +301,11 @@ in signoff/pending with their best figures. The power row was missed by
 0.02 µW after the attempts below, and is met (0.697 mW at tt) since the wire
 estimates left the front end's schematic, which is thin: three of five
 mismatch samples exceed it (datasheet section 6), and on the extracted
-front end the driver's clocked power is 305 µW at tt against 125 µW on the
-schematic, so the row is missed on the drawn front end. Each attempt was
-run on the front end's own bench (``frontend``, which gives both pedestal
-rows) or the prbs7 bench, on the schematic.
+front end the front end's clocked power is 305 µW at tt against 122 µW on
+the schematic (front end bench, clean-clone ``.ci/run``), so the row is
+missed on the drawn front end. Each attempt was run on the front end's own
+bench (``frontend``, which gives both pedestal rows) or the prbs7 bench, on
+the schematic.
 
 The pedestal, limit 0.15 fC at every corner:
 

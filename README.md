@@ -57,7 +57,7 @@ SIGNOFF OPEN with every miss on the pending list.
 | bandwidth | ac | 212 MHz | 177 MHz at ss_hot | ≥ 120 MHz | yes | schematic |
 | phase_margin | ac | 61.3° | 58.4° at ss_cold | ≥ 55° | on the schematic; fails on the extracted front end in the reset state | schematic |
 | threshold_error | threshold | 0.027 fC | 0.059 fC at ss_hot | ≤ 0.15 fC | on the schematic; fails on the extracted front end | schematic |
-| power | prbs7 | 0.697 mW | typical only (0.828 mW at ff_cold) | ≤ 0.7 mW | on the schematic only, thin; fails on the drawn front end, whose driver draws 305 µW of clocked power at tt against 125 µW on the schematic | schematic |
+| power | prbs7 | 0.697 mW | typical only (0.828 mW at ff_cold) | ≤ 0.7 mW | on the schematic only, thin; fails on the drawn front end (below) | schematic |
 | prbs_typical | prbs7 | 127 bits | typical only | 127 bits | on the schematic; fails on the extracted front end | schematic |
 | prbs_corners | prbs7 | 127 bits | 127 bits at every corner | 127 bits | on the schematic; fails on the extracted front end at tt | schematic |
 | startup | startup | 2.83 µs | 4.40 µs at ss_cold | ≤ 10 µs | yes | schematic |
@@ -75,9 +75,16 @@ about 2 fF, so the switches close 2 ns late at tt and the bench finds no
 knee: pedestal_drawn has no value. In the reset state the amplifier's and
 OUT's wiring lowers the phase margin under 55°, so a repair of the reset
 driver alone will not restore that row; the integrate state keeps its phase
-margin and bandwidth on the layout. On the schematic the power row is met
-with DOUT and DCLK each loaded by one kit flip-flop input and 5 fF and with
-CODE and DONE unloaded, as in the prbs7 bench (datasheet, section 2).
+margin and bandwidth on the layout. The front end's bench in the same
+`.ci/run` gives the front end's clocked power at tt (its supply power above
+the operating point's) as 305 µW on the extracted netlist against 122 µW on
+the schematic; the difference, about 0.18 mW, takes the receiver's 0.697 mW
+well over 0.7 mW, so the power row fails on the drawn front end. The other failures on the
+extracted front end, and the pedestal's failure at ss_cold with the
+receiver's own comparator and DAC, were seen in runs outside CI that no
+bench or make target of the project repeats yet, so their figures are not
+given here. The output load with which the power row is met is in the
+datasheet, section 2.
 
 The pedestal figures come from the front end's own bench, which loads the
 front end with stand-ins for the comparator (track switches and hold

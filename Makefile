@@ -17,7 +17,7 @@ export PDK_ROOT
 PYTHON_EXE ?= python3
 MAGIC      := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all logic logic-bench layout unit test crossed mismatch strongarm-noise clean
+.PHONY: all logic logic-bench noisy-logic search-noise layout unit test crossed mismatch strongarm-noise clean
 
 # ----------------------------------------------------------------------------
 # Main job: whole receiver at the typical corner
@@ -58,6 +58,11 @@ logic-bench: $(NETLIST)
 	@grep -q '^unknown_outputs = ' $(BENCH)/reset.log
 	@grep -h '^FAIL\|^failures = \|^unknown_outputs = ' $(BENCH)/rtl.log $(BENCH)/gate.log $(BENCH)/reset.log
 
+# RTL bench with window noise on the comparator's decisions
+noisy-logic:
+	@mkdir -p $(BENCH)
+	@iverilog -g2012 -o $(BENCH)/noisy.vvp $(RTL) tests/logic/noisy_tb.sv
+
 # ----------------------------------------------------------------------------
 # Layout
 # ----------------------------------------------------------------------------
@@ -81,6 +86,7 @@ doc/frontend_layout.png: build/layout/frontend.gds layout/frontend_png.py
 unit:
 	tclsh tests/test_measure.tcl
 	tclsh tests/test_noise.tcl
+	tclsh tests/test_search_noise.tcl
 	@mkdir -p build
 	tclsh scripts/measure.tcl stimulus build/prbs7_stimulus.spice
 	cmp build/prbs7_stimulus.spice tests/cases/prbs7_stimulus.spice
@@ -102,6 +108,16 @@ crossed:
 # whole receiver over five fixed-seed mismatch samples at tt
 mismatch: logic
 	signoff sim $(CONFIG) threshold prbs7 --corner tt --samples 5 --out build/mismatch
+
+# calibrated threshold spread over a half step of balance points, in half
+# steps (sigma 1.7 is the ss_hot window noise), outside CI
+SEARCH_NOISE_DIR := build/search_noise
+
+search-noise:
+	@$(MAKE) -s noisy-logic BENCH=$(SEARCH_NOISE_DIR)
+	tclsh scripts/search_noise.tcl $(SEARCH_NOISE_DIR)/noisy.vvp "1.7 1.0" 72.0 74.0 0.25 2000 1 \
+	    > $(SEARCH_NOISE_DIR)/search_noise.txt
+	@cat $(SEARCH_NOISE_DIR)/search_noise.txt
 
 # ----------------------------------------------------------------------------
 # StrongARM noise by seeded transient, outside CI

@@ -42,15 +42,39 @@ module logic_tb;
     // The code is read mid-window and the decision appears just after the rising edge.
     real photocurrent = 1.0;
     real threshold;
+    real applied;
+    logic window_q = 1'b0;
 
     always @(negedge clk) begin
         #(4.0);
         threshold = UNIT * d + 0.5 * UNIT * h - OFFSET - QUARTER * q;
+        window_q  = q;
     end
+
+    // wrong votes around a code change
+    // With stale_votes set, the decision that leaves the edge where the code
+    // changes and the first decision on the new code are both inverted. The
+    // first belongs to the old code and must be dropped, and a majority of
+    // three must outvote the second.
+    logic   stale_votes   = 1'b0;
+    logic   inverted_next = 1'b0;
+    integer inversions    = 0;
 
     always @(posedge clk) begin
         #(0.2);
         dec = photocurrent > threshold;
+        if (inverted_next) begin
+            dec = !dec;
+            inverted_next = 1'b0;
+        end
+
+        #(0.8);
+        applied = UNIT * d + 0.5 * UNIT * h - OFFSET - QUARTER * q;
+        if (stale_votes && (q || window_q) && (applied - threshold > 0.1 || threshold - applied > 0.1)) begin
+            dec = !dec;
+            inverted_next = 1'b1;
+            inversions = inversions + 1;
+        end
     end
 
     function automatic real code_threshold(input logic [5:0] code_value, input logic half);
@@ -149,6 +173,17 @@ module logic_tb;
         darks.push_back(380.0);
         foreach (darks[index]) calibrate(darks[index]);
         for (int index = darks.size() - 1; index >= 0; index--) calibrate(darks[index]);
+
+        // a wrong vote on each new code, after the dropped window
+        stale_votes = 1'b1;
+        foreach (darks[index]) begin
+            inversions = 0;
+            calibrate(darks[index]);
+            check(inversions >= 7, $sformatf("%0d wrong votes in a search (dark %0.2f nA), 7 or more expected",
+                                             inversions, darks[index]));
+        end
+        stale_votes = 1'b0;
+        cycles(2);
 
         // normal operation at the default threshold
         calibrate(1.0);

@@ -17,7 +17,7 @@ export PDK_ROOT
 PYTHON_EXE ?= python3
 MAGIC      := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all logic logic-bench layout unit test crossed mismatch strongarm-noise clean
+.PHONY: all logic logic-bench flow layout unit test crossed mismatch strongarm-noise clean
 
 # ----------------------------------------------------------------------------
 # Main job: whole receiver at the typical corner
@@ -59,6 +59,15 @@ logic-bench: $(NETLIST)
 	@grep -h '^FAIL\|^failures = \|^unknown_outputs = ' $(BENCH)/rtl.log $(BENCH)/gate.log $(BENCH)/reset.log
 
 # ----------------------------------------------------------------------------
+# Stock OpenROAD flow
+# ----------------------------------------------------------------------------
+
+FLOW_DIR ?= build/flow
+
+flow:
+	tclsh scripts/flow.tcl $(FLOW_DIR)
+
+# ----------------------------------------------------------------------------
 # Layout
 # ----------------------------------------------------------------------------
 
@@ -81,6 +90,7 @@ doc/frontend_layout.png: build/layout/frontend.gds layout/frontend_png.py
 unit:
 	tclsh tests/test_measure.tcl
 	tclsh tests/test_noise.tcl
+	tclsh tests/test_flow.tcl
 	@mkdir -p build
 	tclsh scripts/measure.tcl stimulus build/prbs7_stimulus.spice
 	cmp build/prbs7_stimulus.spice tests/cases/prbs7_stimulus.spice

@@ -64,8 +64,8 @@ logic-bench: $(NETLIST)
 
 FLOW_DIR ?= build/flow
 
-flow:
-	tclsh scripts/flow.tcl $(FLOW_DIR)
+flow: $(NETLIST)
+	tclsh scripts/flow.tcl $(FLOW_DIR) $(NETLIST)
 
 # ----------------------------------------------------------------------------
 # Layout

@@ -2,8 +2,10 @@
 # ============================================================================
 # flow.tcl                logic through the stock OpenROAD flow
 # ============================================================================
-# Usage: tclsh scripts/flow.tcl RUN_DIR
+# Usage: tclsh scripts/flow.tcl RUN_DIR NETLIST.spice
 #        tclsh scripts/flow.tcl figures RUN_DIR
+# The flow places and routes the logic cell's own netlist, the one that the
+# analog benches simulate, in place of its own synthesis.
 
 namespace eval flow {
 
@@ -13,7 +15,6 @@ namespace eval flow {
 
     variable design   receiver_logic
     variable platform sky130hd
-    variable sources  {rtl/calibration.sv rtl/receiver_logic.sv}
     variable derate   0.05
     variable cores    2
 
@@ -58,21 +59,16 @@ namespace eval flow {
     # Run folder
     # ------------------------------------------------------------------------
 
-    proc config_text {root run} {
+    proc config_text {run} {
         variable design
         variable platform
-        variable sources
         variable libraries
         variable cores
-        set files {}
-        foreach source $sources {
-            lappend files [file join $root $source]
-        }
         set lib [library_dir]
         return [string map [list \
             @DESIGN@   $design \
             @PLATFORM@ $platform \
-            @FILES@    [join $files] \
+            @NETLIST@  [file join $run $design.v] \
             @SDC@      [file join $run constraint.sdc] \
             @HOOK@     [file join $run global_route.tcl] \
             @SLOW@     [file join $lib [dict get $libraries slow]] \
@@ -81,8 +77,8 @@ namespace eval flow {
 # config.mk: written by scripts/flow.tcl; do not edit
 export DESIGN_NAME           = @DESIGN@
 export PLATFORM              = @PLATFORM@
-export VERILOG_FILES         = @FILES@
-export SYNTH_HDL_FRONTEND    = slang
+export VERILOG_FILES         = @NETLIST@
+export SYNTH_NETLIST_FILES   = @NETLIST@
 export SDC_FILE              = @SDC@
 
 export CORNERS               = slow fast
@@ -264,12 +260,16 @@ exit
     # Flow
     # ------------------------------------------------------------------------
 
-    proc run {root run} {
+    proc run {root run netlist} {
         variable design
         variable platform
         variable libraries
         file mkdir $run
-        write_file [file join $run config.mk] [config_text $root $run]
+        if {[catch {exec tclsh [file join $root scripts spice_verilog.tcl] $netlist \
+                [file join $run $design.v]} message]} {
+            fail "netlist: $message"
+        }
+        write_file [file join $run config.mk] [config_text $run]
         write_file [file join $run constraint.sdc] [constraint_text]
         write_file [file join $run global_route.tcl] [hook_text [file join $run constraint.sdc]]
 
@@ -306,10 +306,11 @@ proc main {arguments} {
     set root [file dirname [file dirname [file normalize [info script]]]]
     if {[lindex $arguments 0] eq "figures"} {
         set figures [flow::figures [file normalize [lindex $arguments 1]]]
-    } elseif {[llength $arguments] == 1} {
-        set figures [flow::run $root [file normalize [lindex $arguments 0]]]
+    } elseif {[llength $arguments] == 2} {
+        lassign $arguments run netlist
+        set figures [flow::run $root [file normalize $run] [file normalize $netlist]]
     } else {
-        puts stderr "usage: flow.tcl RUN_DIR | figures RUN_DIR"
+        puts stderr "usage: flow.tcl RUN_DIR NETLIST | figures RUN_DIR"
         exit 2
     }
     lassign $figures violations setup hold

@@ -17,7 +17,7 @@ export PDK_ROOT
 PYTHON_EXE ?= python3
 MAGIC      := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all logic logic-bench noisy-logic search-noise layout unit test crossed mismatch strongarm-noise clean
+.PHONY: all logic logic-bench noisy-logic search-noise flow layout unit test crossed mismatch strongarm-noise clean
 
 # ----------------------------------------------------------------------------
 # Main job: whole receiver at the typical corner
@@ -64,6 +64,15 @@ noisy-logic:
 	@iverilog -g2012 -o $(BENCH)/noisy.vvp $(RTL) tests/logic/noisy_tb.sv
 
 # ----------------------------------------------------------------------------
+# Stock OpenROAD flow
+# ----------------------------------------------------------------------------
+
+FLOW_DIR ?= build/flow
+
+flow: $(NETLIST)
+	tclsh scripts/flow.tcl $(FLOW_DIR) $(NETLIST)
+
+# ----------------------------------------------------------------------------
 # Layout
 # ----------------------------------------------------------------------------
 
@@ -87,6 +96,7 @@ unit:
 	tclsh tests/test_measure.tcl
 	tclsh tests/test_noise.tcl
 	tclsh tests/test_search_noise.tcl
+	tclsh tests/test_flow.tcl
 	@mkdir -p build
 	tclsh scripts/measure.tcl stimulus build/prbs7_stimulus.spice
 	cmp build/prbs7_stimulus.spice tests/cases/prbs7_stimulus.spice

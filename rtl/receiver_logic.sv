@@ -57,44 +57,85 @@ module receiver_logic (
 
     // search
     logic [6:0] trial;
+    logic [6:0] trial_next;
     logic [6:0] result;
     logic       searching;
+    logic       searching_next;
     logic       finished;
+    logic       finished_next;
 
     calibration search (
-        .clk       (clk),
-        .reset_n   (reset_n),
-        .start     (start),
-        .decision  (decision),
-        .trial     (trial),
-        .searching (searching),
-        .result    (result),
-        .done      (finished)
+        .clk            (clk),
+        .reset_n        (reset_n),
+        .start          (start),
+        .decision       (decision),
+        .trial          (trial),
+        .searching      (searching),
+        .result         (result),
+        .done           (finished),
+        .trial_next     (trial_next),
+        .searching_next (searching_next),
+        .done_next      (finished_next)
     );
 
     // threshold code
-    // The operating code is registered so that THR moves only at a reset phase.
-    // DONE follows one clock later, when that register holds the new result.
-    wire [6:0] sum = {1'b0, result[6:1]} + {3'b000, thr};
-    logic [6:0] operating;
+    // DONE rises one clock after the search ends, with the new operating code
+    // on the DAC. The final trial stays on the DAC for that one clock.
+    wire [6:0] sum            = {1'b0, result[6:1]} + {3'b000, thr};
+    wire [6:0] operating_next = {sum[6] ? 6'd63 : sum[5:0], result[0]};
+    wire       done_next      = finished & ~searching;
 
     always_ff @(posedge clk or negedge reset_n) begin
-        if (!reset_n) begin
-            operating <= 7'd0;
-            done      <= 1'b0;
-        end else begin
-            operating <= {sum[6] ? 6'd63 : sum[5:0], result[0]};
-            done      <= finished & ~searching;
-        end
+        if (!reset_n)
+            done <= 1'b0;
+        else
+            done <= done_next;
     end
 
     // DAC drive
-    // In the cycle after the search the operating register still holds the
-    // old result, so the DAC keeps the final trial until the new one is in.
-    wire trial_drive = searching | (finished & ~done);
-    assign d    = trial_drive ? trial[6:1] : operating[6:1];
-    assign h    = trial_drive ? trial[0]   : operating[0];
-    assign q    = searching;
+    // The code is chosen from next-state values and registered apart, so that
+    // D, H and Q leave flip-flops with no logic behind them and THR moves the
+    // code only at a rising edge.
+    wire trial_drive_next = searching_next | (finished_next & ~done_next);
+
+    dac_register drive (
+        .clk     (clk),
+        .reset_n (reset_n),
+        .code    (trial_drive_next ? trial_next : operating_next),
+        .offset  (searching_next),
+        .d       (d),
+        .h       (h),
+        .q       (q)
+    );
+
     assign code = result[6:1];
+
+endmodule
+
+// DAC code registers
+// Synthesis keeps this module apart until the cells are mapped, because the
+// offset register has the same input as the search flag and would otherwise
+// be merged with it.
+module dac_register (
+    input  logic       clk,
+    input  logic       reset_n,
+    input  logic [6:0] code,
+    input  logic       offset,
+    output logic [5:0] d,
+    output logic       h,
+    output logic       q
+);
+
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            d <= 6'd0;
+            h <= 1'b0;
+            q <= 1'b0;
+        end else begin
+            d <= code[6:1];
+            h <= code[0];
+            q <= offset;
+        end
+    end
 
 endmodule

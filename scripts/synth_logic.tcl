@@ -11,13 +11,19 @@ file mkdir $out
 
 # read and elaborate
 read_liberty -lib $liberty
-read_slang rtl/calibration.sv rtl/receiver_logic.sv --top receiver_logic
+read_slang rtl/calibration.sv rtl/receiver_logic.sv --top receiver_logic --best-effort-hierarchy
 hierarchy -check -top receiver_logic
 
 # generic synthesis
+# The DAC code registers stay a module of their own until mapping, so that
+# the offset register is not merged with the search flag it duplicates.
+setattr -mod -set keep_hierarchy 1 dac_register*
 synth -top receiver_logic -flatten
 dfflibmap -liberty $liberty
 abc -liberty $liberty -dont_use sky130_fd_sc_hd__lpflow_*
+setattr -mod -unset keep_hierarchy dac_register*
+flatten
+hierarchy -top receiver_logic
 opt_clean -purge
 
 # port-to-port wires and constants

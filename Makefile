@@ -87,6 +87,7 @@ unit:
 	tclsh tests/test_measure.tcl
 	tclsh tests/test_noise.tcl
 	tclsh tests/test_search_noise.tcl
+	python3 tests/test_model.py
 	@mkdir -p build
 	tclsh scripts/measure.tcl stimulus build/prbs7_stimulus.spice
 	cmp build/prbs7_stimulus.spice tests/cases/prbs7_stimulus.spice

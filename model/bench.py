@@ -1,0 +1,255 @@
+# ============================================================================
+# bench.py                model bench: block runs, transistors, bit errors
+# ============================================================================
+
+import os
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+from model import ber
+from model.runs import RunError, check_log, read_figures, read_histogram, read_table, samples_at_edges
+
+ROOT = Path(__file__).resolve().parent.parent
+
+CELLS = {"frontend", "comparator", "dac", "bias"}
+
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+
+# ----------------------------------------------------------------------------
+# Bench settings
+# ----------------------------------------------------------------------------
+
+PERIOD_NS     = 10.0
+FIRST_CYCLE   = 6          # prbs64: cycle of the first bit
+AGREEMENT     = 64         # bits compared with the transistors
+HELD_CODE     = 36         # benches/core_drive.spice
+HELD_HALF     = 1
+ONE_LEVELS_NA = (2000.0, 250.0)
+BER_ONE_NA    = 250.0
+ZERO_NA       = 20.0
+DARK_NA       = 1.0
+THR           = 8
+CALIBRATIONS  = 20000
+SEED          = 1
+
+# frontend.sp: window 5 is dark after dark, window 7 a 2 uA '1', window 8
+# dark after it; each is sampled at the next CLK rising edge
+FRONTEND_ONE_NA = 2000.0
+FRONTEND_MEASURES = """
+* model: OUT - VREF where the comparator samples, CLK rising through VDD/2
+let sample_volts = v(out) - v(vref)
+meas tran sample_dark  find sample_volts when clk_level=0.5 rise=1 td=59n
+meas tran sample_one   find sample_volts when clk_level=0.5 rise=1 td=79n
+meas tran sample_after find sample_volts when clk_level=0.5 rise=1 td=89n
+print sample_dark sample_one sample_after
+"""
+
+FRONTEND_FIGURES   = ["gain_v_per_fc", "window_ns", "residue_16_fc", "pedestal_dark_fc",
+                      "pedestal_signed_fc", "sample_dark", "sample_one", "sample_after"]
+COMPARATOR_FIGURES = ["offset_mv"]
+DAC_FIGURES        = ["iin_code0_na", "bit0_na", "bit1_na", "bit2_na", "bit3_na", "bit4_na",
+                      "bit5_na", "half_na", "quarter_na", "unit_na", "iin_code36_na"]
+
+SAMPLE_COLUMNS = ["time", "v(clk)", "v(xdut.out)", "v(xdut.vref)", "v(vdd)"]
+
+
+def say(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+# ----------------------------------------------------------------------------
+# Decks and runs
+# ----------------------------------------------------------------------------
+
+
+def prepare_deck(source, header, netlist, extra=""):
+    """A block deck with signoff's header and cells in place of its own."""
+    lines = Path(source).read_text().splitlines()
+    if not lines:
+        raise RunError(f"{source} is empty")
+    body = []
+    for line in lines[1:]:
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include":
+            path = words[1]
+            if path.startswith("circuits/") and Path(path).stem in CELLS:
+                continue
+            if not os.path.isabs(path) and (ROOT / path).exists():
+                line = f".include {ROOT / path}"
+        body.append(line)
+    if extra:
+        ends = [index for index, line in enumerate(body) if line.strip().lower() == ".endc"]
+        if not ends:
+            raise RunError(f"{source} has no .endc for the model's measures")
+        body[ends[-1]:ends[-1]] = extra.strip("\n").splitlines()
+    return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + body) + "\n"
+
+
+def run(command, directory, log_name, source):
+    with open(directory / log_name, "w") as log:
+        status = subprocess.run(command, cwd=directory, stdout=log, stderr=subprocess.STDOUT)
+    text = (directory / log_name).read_text()
+    if status.returncode != 0:
+        raise RunError(f"{source} ended with status {status.returncode}")
+    return text
+
+
+def simulate(name, source, settings, extra="", files=None):
+    directory = settings["dir"] / name
+    directory.mkdir(parents=True, exist_ok=True)
+    (directory / ".spiceinit").write_text(SPICEINIT)
+    for file_name, text in (files or {}).items():
+        (directory / file_name).write_text(text)
+    deck = prepare_deck(ROOT / source, settings["header"], settings["netlist"], extra)
+    (directory / "run.sp").write_text(deck)
+    text = run(["ngspice", "-b", "run.sp"], directory, "run.log", source)
+    check_log(text, f"{name}/run.log")
+    return directory, text
+
+
+def light_subcircuit(currents_na):
+    points = [(0.0, 0.0)]
+    level = 0.0
+    for index, current in enumerate(currents_na):
+        start = (FIRST_CYCLE + index) * PERIOD_NS + 1.0
+        points += [(start, level), (start + 0.5, current)]
+        level = current
+    lines = ["* light for benches/model/prbs64.sp, written by model/bench.py",
+             ".subckt model_light OUT VSS", "Isignal OUT VSS pwl("]
+    lines += [f"+ {time * 1e-9:.4e} {current * 1e-9:.4e}" for time, current in points]
+    lines += ["+ )", ".ends model_light"]
+    return "\n".join(lines) + "\n"
+
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+
+
+def parameters_from(frontend, comparator, dac, sigma_fc):
+    gain = frontend["gain_v_per_fc"]
+    if gain <= 0:
+        raise RunError("the front end's charge gain is not positive")
+    one_fc = (frontend["sample_one"] - frontend["sample_dark"]) / gain
+    window = one_fc / (FRONTEND_ONE_NA * ber.FC_PER_NA_NS)
+    residue = (frontend["sample_after"] - frontend["sample_dark"]) / gain / FRONTEND_ONE_NA
+    static = frontend["sample_dark"] / gain - window * DARK_NA * ber.FC_PER_NA_NS
+    converter = ber.Dac(code0_na=dac["iin_code0_na"],
+                        bits_na=[dac[f"bit{index}_na"] for index in range(6)],
+                        half_na=dac["half_na"], quarter_na=dac["quarter_na"],
+                        unit_na=dac["unit_na"])
+    return ber.Parameters(window_ns=window, residue_fc_na=residue, static_fc=static,
+                          offset_fc=comparator["offset_mv"] * 1e-3 / gain,
+                          sigma_fc=sigma_fc, dac=converter, dark_na=DARK_NA)
+
+
+def noisy_outcomes(settings, sigma, balance):
+    directory = settings["dir"] / "noisy"
+    directory.mkdir(parents=True, exist_ok=True)
+    run(["make", "-s", "noisy-logic", f"BENCH={directory}"], ROOT, "make.log", "make noisy-logic")
+    vvp = directory / "noisy.vvp"
+    if not vvp.exists():
+        raise RunError("make noisy-logic wrote no noisy.vvp")
+    text = run(["vvp", "-n", str(vvp), f"+sigma={sigma:.6f}", f"+balance={balance:.6f}",
+                f"+calibrations={CALIBRATIONS}", f"+seed={SEED}"],
+               directory, "noisy.log", "noisy logic bench")
+    return read_histogram(text, "noisy logic bench")
+
+
+def main():
+    try:
+        settings = {"dir": Path(os.environ["SIGNOFF_DIR"]),
+                    "header": os.environ["SIGNOFF_HEADER"],
+                    "netlist": os.environ["SIGNOFF_NETLIST"]}
+    except KeyError as missing:
+        raise RunError(f"{missing.args[0]} is not set; run the bench through signoff")
+
+    # block benches
+    _, text = simulate("frontend", "benches/frontend.sp", settings, FRONTEND_MEASURES)
+    frontend = read_figures(text, FRONTEND_FIGURES, "frontend/run.log")
+    directory, _ = simulate("noise", "benches/noise.sp", settings)
+    text = run(["tclsh", str(ROOT / "scripts/noise.tcl"), str(directory)], directory,
+               "noise.log", "scripts/noise.tcl")
+    sigma_fc = read_figures(text, ["noise_fc"], "noise/noise.log")["noise_fc"]
+    _, text = simulate("comparator", "benches/comparator.sp", settings)
+    comparator = read_figures(text, COMPARATOR_FIGURES, "comparator/run.log")
+    _, text = simulate("dac", "benches/dac.sp", settings)
+    dac = read_figures(text, DAC_FIGURES, "dac/run.log")
+
+    parameters = parameters_from(frontend, comparator, dac, sigma_fc)
+    for name in ["gain_v_per_fc", "window_ns", "residue_16_fc", "pedestal_dark_fc"]:
+        say(name, frontend[name])
+    say("effective_window_ns", parameters.window_ns)
+    say("residue_fc_per_ua", parameters.residue_fc_na * 1e3)
+    say("static_fc", parameters.static_fc)
+    say("offset_mv", comparator["offset_mv"])
+    say("offset_fc", parameters.offset_fc)
+    say("sigma_fc", sigma_fc)
+    say("unit_na", dac["unit_na"])
+
+    # transistors against the model over 64 bits
+    bits = ber.prbs7(AGREEMENT)
+    currents = ber.photocurrents(bits, ONE_LEVELS_NA, ZERO_NA)
+    directory, _ = simulate("prbs64", "benches/model/prbs64.sp", settings,
+                            files={"light.spice": light_subcircuit(currents)})
+    rows = read_table((directory / "samples.dat").read_text(), SAMPLE_COLUMNS,
+                      "prbs64/samples.dat")
+    due = [(FIRST_CYCLE + 1 + index) * PERIOD_NS * 1e-9 for index in range(AGREEMENT)]
+    measured = [volts / frontend["gain_v_per_fc"] for volts in samples_at_edges(rows, due, 1e-9)]
+    predicted = ber.sampled_charges(parameters, currents, HELD_CODE, HELD_HALF, periodic=False)
+    table = ["bit light_na model_fc transistor_fc"]
+    table += [f"{bit} {light:g} {model:.4f} {transistor:.4f}"
+              for bit, (light, model, transistor) in enumerate(zip(currents, predicted, measured))]
+    (directory / "agreement.txt").write_text("\n".join(table) + "\n")
+    index, ratio = ber.agreement(predicted, measured)
+    say("agreement_bit", index)
+    say("agreement_model_fc", predicted[index])
+    say("agreement_transistor_fc", measured[index])
+    say("agreement", ratio)
+
+    # calibration outcomes from the noisy logic bench
+    balance = ber.balance_half_steps(parameters)
+    sigma_steps = ber.sigma_half_steps(parameters)
+    say("balance_half_steps", balance)
+    say("sigma_half_steps", sigma_steps)
+    outcomes = noisy_outcomes(settings, sigma_steps, balance)
+
+    # bit-error ratio over PRBS7, weighted by the outcomes
+    bits = ber.prbs7(127)
+    currents = ber.photocurrents(bits, [BER_ONE_NA], ZERO_NA)
+    per_outcome = {}
+    for result, share in outcomes.items():
+        code, half = ber.operating_code(result, THR)
+        per_outcome[result] = ber.error_probabilities(parameters, bits, currents, code, half)
+        say(f"result_{result}_share", share)
+        say(f"result_{result}_ber", max(per_outcome[result]))
+    likely = max(outcomes, key=outcomes.get)
+    code, half = ber.operating_code(likely, THR)
+    margin_one, margin_zero = ber.margins_fc(parameters, bits, currents, code, half)
+    threshold = parameters.offset_fc - ber.sampled_charges(parameters, [0.0], code, half,
+                                                            periodic=False)[0]
+    say("likely_result", likely)
+    say("threshold_fc", threshold)
+    say("margin_one_fc", margin_one)
+    say("margin_zero_fc", margin_zero)
+    index, value = ber.worst(ber.weighted_probabilities(outcomes, per_outcome))
+    say("ber_bit", index)
+    say("ber", value)
+
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    say("cpu_minutes", sum(item.ru_utime + item.ru_stime for item in usage) / 60)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (RunError, ValueError, OSError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -92,9 +92,10 @@ def prepare_deck(source, header, netlist, extra=""):
     return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + body) + "\n"
 
 
-def run(command, directory, log_name, source):
+def run(command, directory, log_name, source, cwd=None):
     with open(directory / log_name, "w") as log:
-        status = subprocess.run(command, cwd=directory, stdout=log, stderr=subprocess.STDOUT)
+        status = subprocess.run(command, cwd=cwd or directory, stdout=log,
+                                stderr=subprocess.STDOUT)
     text = (directory / log_name).read_text()
     if status.returncode != 0:
         raise RunError(f"{source} ended with status {status.returncode}")
@@ -153,7 +154,8 @@ def parameters_from(frontend, comparator, dac, sigma_fc):
 def noisy_outcomes(settings, sigma, balance):
     directory = settings["dir"] / "noisy"
     directory.mkdir(parents=True, exist_ok=True)
-    run(["make", "-s", "noisy-logic", f"BENCH={directory}"], ROOT, "make.log", "make noisy-logic")
+    run(["make", "-s", "noisy-logic", f"BENCH={directory}"], directory, "make.log",
+        "make noisy-logic", cwd=ROOT)
     vvp = directory / "noisy.vvp"
     if not vvp.exists():
         raise RunError("make noisy-logic wrote no noisy.vvp")

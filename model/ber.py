@@ -151,6 +151,14 @@ def worst(values):
 # Calibration
 # ----------------------------------------------------------------------------
 
+# The search runs in the dark through the same comparator, so it takes out
+# the static terms: the comparator's offset, the pedestal and amplifier offset
+# at the sample, the dark current and the DAC's absolute current near the
+# balance code. It leaves the unit current's error times THR, the DAC's step
+# errors between the balance and operating codes, the rounding to a half
+# step, the spread of results from window noise, and the residue of a
+# preceding '1'.
+
 
 def operating_code(result, thr=8):
     """DAC code and half bit applied after a calibration, THR added."""

@@ -17,7 +17,7 @@ export PDK_ROOT
 PYTHON_EXE ?= python3
 MAGIC      := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all logic logic-bench noisy-logic search-noise layout unit test crossed mismatch strongarm-noise clean
+.PHONY: all logic logic-bench noisy-logic search-noise layout unit test crossed mismatch strongarm-noise ber-curve clean
 
 # ----------------------------------------------------------------------------
 # Main job: whole receiver at the typical corner
@@ -137,6 +137,27 @@ strongarm-noise:
 	@for corner in $(STRONGARM_CORNERS); do \
 	    signoff sim $(STRONGARM_DIR)/strongarm.toml strongarm_noise --corner $$corner --out $(STRONGARM_DIR)/$$corner || exit 1; \
 	done
+
+# ----------------------------------------------------------------------------
+# Bit-error ratio against the '1' current, outside CI
+# ----------------------------------------------------------------------------
+
+# The model's block runs at each corner, then the '1' current at which its
+# bit-error ratio reaches 1e-9 and 1e-12; about 3 minutes of CPU a corner.
+BER_CORNERS ?= tt ss_cold ss_hot ff_cold
+BER_DIR     := build/ber_curve
+
+ber-curve:
+	@mkdir -p $(BER_DIR)
+	@cp $(CONFIG) $(BER_DIR)/curve.toml
+	@printf '\n[[bench]]\nname    = "ber_curve"\ncommand = "python3 -m model.bench --curve"\ncell    = ["frontend", "comparator", "dac", "bias"]\nminutes = 15\n' \
+	    >> $(BER_DIR)/curve.toml
+	@rm -f $(BER_DIR)/ber_curve.txt
+	@for corner in $(BER_CORNERS); do \
+	    signoff sim -j 1 $(BER_DIR)/curve.toml ber_curve --corner $$corner --out $(BER_DIR)/$$corner || exit 1; \
+	    grep '^one_na_at_' $(BER_DIR)/$$corner/spec/ber_curve/$$corner/command.log | sed "s/^/$$corner /" >> $(BER_DIR)/ber_curve.txt; \
+	done
+	@cat $(BER_DIR)/ber_curve.txt
 
 clean:
 	rm -rf build

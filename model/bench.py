@@ -165,7 +165,10 @@ def noisy_outcomes(settings, sigma, balance):
     return read_histogram(text, "noisy logic bench")
 
 
-def main():
+def main(arguments):
+    curve = arguments == ["--curve"]
+    if arguments and not curve:
+        raise RunError("usage: python3 -m model.bench [--curve]")
     try:
         settings = {"dir": Path(os.environ["SIGNOFF_DIR"]),
                     "header": os.environ["SIGNOFF_HEADER"],
@@ -197,6 +200,29 @@ def main():
     say("unit_na", dac["unit_na"])
 
     # transistors against the model over 64 bits
+    if not curve:
+        compare(parameters, frontend["gain_v_per_fc"], settings)
+
+    # calibration outcomes from the noisy logic bench
+    balance = ber.balance_half_steps(parameters)
+    sigma_steps = ber.sigma_half_steps(parameters)
+    say("balance_half_steps", balance)
+    say("sigma_half_steps", sigma_steps)
+    outcomes = noisy_outcomes(settings, sigma_steps, balance)
+
+    # '1' current at the target ratios, outside CI
+    if curve:
+        for exponent in (9, 12):
+            say(f"one_na_at_1e{exponent}",
+                ber.one_current_for(parameters, outcomes, 10.0 ** -exponent))
+    else:
+        report_ber(parameters, outcomes)
+
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    say("cpu_minutes", sum(item.ru_utime + item.ru_stime for item in usage) / 60)
+
+
+def compare(parameters, gain, settings):
     bits = ber.prbs7(AGREEMENT)
     currents = ber.photocurrents(bits, ONE_LEVELS_NA, ZERO_NA)
     directory, _ = simulate("prbs64", "benches/model/prbs64.sp", settings,
@@ -204,7 +230,7 @@ def main():
     rows = read_table((directory / "samples.dat").read_text(), SAMPLE_COLUMNS,
                       "prbs64/samples.dat")
     due = [(FIRST_CYCLE + 1 + index) * PERIOD_NS * 1e-9 for index in range(AGREEMENT)]
-    measured = [volts / frontend["gain_v_per_fc"] for volts in samples_at_edges(rows, due, 1e-9)]
+    measured = [volts / gain for volts in samples_at_edges(rows, due, 1e-9)]
     predicted = ber.sampled_charges(parameters, currents, HELD_CODE, HELD_HALF, periodic=False)
     table = ["bit light_na model_fc transistor_fc"]
     table += [f"{bit} {light:g} {model:.4f} {transistor:.4f}"
@@ -216,14 +242,8 @@ def main():
     say("agreement_transistor_fc", measured[index])
     say("agreement", ratio)
 
-    # calibration outcomes from the noisy logic bench
-    balance = ber.balance_half_steps(parameters)
-    sigma_steps = ber.sigma_half_steps(parameters)
-    say("balance_half_steps", balance)
-    say("sigma_half_steps", sigma_steps)
-    outcomes = noisy_outcomes(settings, sigma_steps, balance)
 
-    # bit-error ratio over PRBS7, weighted by the outcomes
+def report_ber(parameters, outcomes):
     bits = ber.prbs7(127)
     currents = ber.photocurrents(bits, [BER_ONE_NA], ZERO_NA)
     per_outcome = {}
@@ -245,13 +265,10 @@ def main():
     say("ber_bit", index)
     say("ber", value)
 
-    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
-    say("cpu_minutes", sum(item.ru_utime + item.ru_stime for item in usage) / 60)
-
 
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv[1:])
     except (RunError, ValueError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         sys.exit(1)

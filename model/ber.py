@@ -232,3 +232,34 @@ def agreement(model_fc, transistor_fc, floor_fc=0.1, fraction=0.05):
     ratios = [abs(model - transistor) / max(floor_fc, fraction * abs(transistor))
               for model, transistor in zip(model_fc, transistor_fc)]
     return worst(ratios)
+
+
+# ----------------------------------------------------------------------------
+# Bit-error ratio against the '1' current
+# ----------------------------------------------------------------------------
+
+
+def pattern_ber(parameters, outcomes, one_na, zero_na=20.0, thr=8):
+    """Worst bit of PRBS7, weighted by the calibrated outcomes."""
+    bits = prbs7(127)
+    currents = photocurrents(bits, [one_na], zero_na)
+    per_outcome = {}
+    for result in outcomes:
+        code, half = operating_code(result, thr)
+        per_outcome[result] = error_probabilities(parameters, bits, currents, code, half)
+    return worst(weighted_probabilities(outcomes, per_outcome))[1]
+
+
+def one_current_for(parameters, outcomes, target, low_na=1.0, high_na=20000.0):
+    """Smallest '1' current whose bit-error ratio is at most the target."""
+    if pattern_ber(parameters, outcomes, high_na) > target:
+        raise ValueError(f"the ratio stays above {target:g} up to {high_na:g} nA")
+    if pattern_ber(parameters, outcomes, low_na) <= target:
+        raise ValueError(f"the ratio is already below {target:g} at {low_na:g} nA")
+    for _ in range(60):
+        middle = math.sqrt(low_na * high_na)
+        if pattern_ber(parameters, outcomes, middle) > target:
+            low_na = middle
+        else:
+            high_na = middle
+    return high_na

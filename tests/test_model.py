@@ -175,6 +175,32 @@ class Calibration(unittest.TestCase):
 
 
 # ----------------------------------------------------------------------------
+# Bit-error ratio against the '1' current
+# ----------------------------------------------------------------------------
+
+class OneCurrent(unittest.TestCase):
+
+    def test_current_at_a_target_ratio(self):
+        # With one outcome and no residue the worst '1' sits at Q^-1(1e-9) =
+        # 5.9978 sigma above a threshold of 115 nA less the 1 nA dark current.
+        parameters = ideal_parameters(sigma_fc=0.1)
+        current = ber.one_current_for(parameters, {73: 1.0}, 1e-9)
+        margin = 7.5e-3 * (current + 1 - 115)
+        self.assertAlmostEqual(margin / ber.bit_sigma_fc(parameters, current), 5.9978, places=3)
+        self.assertAlmostEqual(current, 114 + 5.9978 * 0.1 / 7.5e-3, delta=1.0)
+
+    def test_a_worse_outcome_raises_the_current(self):
+        parameters = ideal_parameters(sigma_fc=0.1)
+        alone = ber.one_current_for(parameters, {73: 1.0}, 1e-9)
+        mixed = ber.one_current_for(parameters, {73: 0.5, 75: 0.5}, 1e-9)
+        self.assertGreater(mixed, alone + 10)
+
+    def test_unreachable_target_fails(self):
+        with self.assertRaises(ValueError):
+            ber.one_current_for(ideal_parameters(sigma_fc=0.1), {73: 1.0}, 1e-9, high_na=150.0)
+
+
+# ----------------------------------------------------------------------------
 # Agreement
 # ----------------------------------------------------------------------------
 

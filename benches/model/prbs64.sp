@@ -36,6 +36,11 @@ Xdrive   vdd en dec d0 d1 d2 d3 d4 d5 h q core_drive
 .control
 set num_threads=1
 save v(clk) v(xdut.out) v(xdut.vref) v(vdd)
+
+* Gear integration, because the trapezoidal rule with this 0.1 ns step limit
+* put bits up to 0.6 fC (tt) and 1.4 fC (ff_cold) away from a 20 ps run. Gear
+* stays within 0.04 fC of that run at tt, at half its CPU time.
+option method=gear
 tran 0.1n 701n
 
 set wr_vecnames

@@ -263,6 +263,8 @@ def report_ber(parameters, outcomes):
     say("margin_zero_fc", margin_zero)
     index, value = ber.worst(ber.weighted_probabilities(outcomes, per_outcome))
     say("ber_bit", index)
+    say("ber_unseen_bound",
+        ber.unseen_bound(parameters, outcomes, CALIBRATIONS, bits, currents, THR))
     say("ber", value)
 
 

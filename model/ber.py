@@ -263,3 +263,21 @@ def one_current_for(parameters, outcomes, target, low_na=1.0, high_na=20000.0):
         else:
             high_na = middle
     return high_na
+
+
+def unseen_bound(parameters, outcomes, calibrations, bits, currents_na, thr=8):
+    """Upper bound on what results just outside the seen ones could add.
+
+    A result that none of the calibrations gave has a share below 3/N at 95%
+    confidence (rule of three); it is weighted by its own worst bit.
+    """
+    if calibrations < 1:
+        raise ValueError("the bound needs at least one calibration")
+    neighbours = [result for result in (min(outcomes) - 1, max(outcomes) + 1)
+                  if 0 <= result <= 127]
+    worst_error = 0.0
+    for result in neighbours:
+        code, half = operating_code(result, thr)
+        worst_error = max(worst_error,
+                          max(error_probabilities(parameters, bits, currents_na, code, half)))
+    return 3.0 / calibrations * worst_error

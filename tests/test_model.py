@@ -167,6 +167,17 @@ class Calibration(unittest.TestCase):
         self.assertAlmostEqual(weighted[1] / (0.75e-6 + 0.25e-3), 1.0, places=12)
         self.assertEqual(ber.worst(weighted)[0], 1)
 
+    def test_unseen_results_bound(self):
+        parameters = ideal_parameters(sigma_fc=0.1)
+        bits = [1, 0]
+        currents = [250.0, 20.0]
+        below = max(ber.error_probabilities(parameters, bits, currents, 44, 0))
+        above = max(ber.error_probabilities(parameters, bits, currents, 45, 0))
+        bound = ber.unseen_bound(parameters, {73: 1.0}, 100, bits, currents)
+        self.assertAlmostEqual(bound / (0.03 * max(below, above)), 1.0, places=12)
+        self.assertAlmostEqual(ber.unseen_bound(parameters, {73: 1.0}, 100, bits[::-1],
+                                                currents[::-1]) / bound, 1.0, places=12)
+
     def test_weighting_needs_whole_distribution(self):
         with self.assertRaises(ValueError):
             ber.weighted_probabilities({74: 0.5, 72: 0.25}, {74: [0.0], 72: [0.0]})

@@ -250,8 +250,12 @@ def pattern_ber(parameters, outcomes, one_na, zero_na=20.0, thr=8):
     return worst(weighted_probabilities(outcomes, per_outcome))[1]
 
 
-def one_current_for(parameters, outcomes, target, low_na=1.0, high_na=20000.0):
-    """Smallest '1' current whose bit-error ratio is at most the target."""
+def one_current_for(parameters, outcomes, target, low_na=1.0, high_na=2000.0):
+    """Smallest '1' current whose bit-error ratio is at most the target.
+
+    The search stops at the largest '1' of 2 uA, because above it the residue
+    of a '1' on the next '0' takes the ratio up again.
+    """
     if pattern_ber(parameters, outcomes, high_na) > target:
         raise ValueError(f"the ratio stays above {target:g} up to {high_na:g} nA")
     if pattern_ber(parameters, outcomes, low_na) <= target:

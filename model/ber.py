@@ -250,23 +250,29 @@ def pattern_ber(parameters, outcomes, one_na, zero_na=20.0, thr=8):
     return worst(weighted_probabilities(outcomes, per_outcome))[1]
 
 
-def one_current_for(parameters, outcomes, target, low_na=1.0, high_na=2000.0):
+def one_current_for(parameters, outcomes, target, low_na=1.0, high_na=2000.0, steps=200):
     """Smallest '1' current whose bit-error ratio is at most the target.
 
-    The search stops at the largest '1' of 2 uA, because above it the residue
-    of a '1' on the next '0' takes the ratio up again.
+    The ratio is not monotonic in the '1' current, because a strong '1'
+    leaves more residue on the next '0', so a log grid up to the largest
+    '1' of 2 uA finds the first crossing and bisection refines it.
     """
-    if pattern_ber(parameters, outcomes, high_na) > target:
-        raise ValueError(f"the ratio stays above {target:g} up to {high_na:g} nA")
-    if pattern_ber(parameters, outcomes, low_na) <= target:
+    grid = [low_na * (high_na / low_na) ** (index / steps) for index in range(steps + 1)]
+    if pattern_ber(parameters, outcomes, grid[0]) <= target:
         raise ValueError(f"the ratio is already below {target:g} at {low_na:g} nA")
-    for _ in range(60):
-        middle = math.sqrt(low_na * high_na)
+    for index in range(1, steps + 1):
+        if pattern_ber(parameters, outcomes, grid[index]) <= target:
+            low, high = grid[index - 1], grid[index]
+            break
+    else:
+        raise ValueError(f"the ratio stays above {target:g} up to {high_na:g} nA")
+    for _ in range(40):
+        middle = math.sqrt(low * high)
         if pattern_ber(parameters, outcomes, middle) > target:
-            low_na = middle
+            low = middle
         else:
-            high_na = middle
-    return high_na
+            high = middle
+    return high
 
 
 def unseen_bound(parameters, outcomes, calibrations, bits, currents_na, thr=8):

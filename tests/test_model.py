@@ -206,6 +206,16 @@ class OneCurrent(unittest.TestCase):
         mixed = ber.one_current_for(parameters, {73: 0.5, 75: 0.5}, 1e-9)
         self.assertGreater(mixed, alone + 10)
 
+    def test_first_crossing_of_a_ratio_that_rises_again(self):
+        # A large residue makes strong ones hurt the next zero, so the ratio
+        # falls below the target and rises above it again before 2 uA.
+        parameters = ideal_parameters(sigma_fc=0.1, residue_fc_na=3e-4)
+        current = ber.one_current_for(parameters, {73: 1.0}, 1e-9)
+        self.assertGreater(ber.pattern_ber(parameters, {73: 1.0}, 2000.0), 1e-9)
+        self.assertLess(current, 300.0)
+        self.assertAlmostEqual(ber.pattern_ber(parameters, {73: 1.0}, current) / 1e-9, 1.0,
+                               delta=0.01)
+
     def test_unreachable_target_fails(self):
         with self.assertRaises(ValueError):
             ber.one_current_for(ideal_parameters(sigma_fc=0.1), {73: 1.0}, 1e-9, high_na=150.0)

@@ -143,7 +143,8 @@ strongarm-noise:
 # ----------------------------------------------------------------------------
 
 # The model's block runs at each corner, then the '1' current at which its
-# bit-error ratio reaches 1e-9 and 1e-12; about 3 minutes of CPU a corner.
+# bit-error ratio first reaches 1e-9 and 1e-12, or the lowest ratio where it
+# never does; about 3.5 minutes of CPU a corner.
 BER_CORNERS ?= tt ss_cold ss_hot ff_cold
 BER_DIR     := build/ber_curve
 
@@ -155,7 +156,7 @@ ber-curve:
 	@rm -f $(BER_DIR)/ber_curve.txt
 	@for corner in $(BER_CORNERS); do \
 	    signoff sim -j 1 $(BER_DIR)/curve.toml ber_curve --corner $$corner --out $(BER_DIR)/$$corner || exit 1; \
-	    grep '^one_na_at_' $(BER_DIR)/$$corner/spec/ber_curve/$$corner/command.log | sed "s/^/$$corner /" >> $(BER_DIR)/ber_curve.txt; \
+	    grep '^one_na_at_\|^ber_floor' $(BER_DIR)/$$corner/spec/ber_curve/$$corner/command.log | sed "s/^/$$corner /" >> $(BER_DIR)/ber_curve.txt; \
 	done
 	@cat $(BER_DIR)/ber_curve.txt
 

@@ -212,9 +212,14 @@ def main(arguments):
 
     # '1' current at the target ratios, outside CI
     if curve:
+        floor = ber.ratio_floor(parameters, outcomes)
+        say("ber_floor", floor)
         for exponent in (9, 12):
-            say(f"one_na_at_1e{exponent}",
-                ber.one_current_for(parameters, outcomes, 10.0 ** -exponent))
+            if floor > 10.0 ** -exponent:
+                say(f"one_na_at_1e{exponent}_reached", 0)
+            else:
+                say(f"one_na_at_1e{exponent}",
+                    ber.one_current_for(parameters, outcomes, 10.0 ** -exponent))
     else:
         report_ber(parameters, outcomes)
 

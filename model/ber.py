@@ -250,6 +250,16 @@ def pattern_ber(parameters, outcomes, one_na, zero_na=20.0, thr=8):
     return worst(weighted_probabilities(outcomes, per_outcome))[1]
 
 
+def current_grid(low_na=1.0, high_na=2000.0, steps=200):
+    return [low_na * (high_na / low_na) ** (index / steps) for index in range(steps + 1)]
+
+
+def ratio_floor(parameters, outcomes, low_na=1.0, high_na=2000.0, steps=200):
+    """Lowest bit-error ratio over '1' currents up to the largest '1'."""
+    return min(pattern_ber(parameters, outcomes, current)
+               for current in current_grid(low_na, high_na, steps))
+
+
 def one_current_for(parameters, outcomes, target, low_na=1.0, high_na=2000.0, steps=200):
     """Smallest '1' current whose bit-error ratio is at most the target.
 
@@ -257,7 +267,7 @@ def one_current_for(parameters, outcomes, target, low_na=1.0, high_na=2000.0, st
     leaves more residue on the next '0', so a log grid up to the largest
     '1' of 2 uA finds the first crossing and bisection refines it.
     """
-    grid = [low_na * (high_na / low_na) ** (index / steps) for index in range(steps + 1)]
+    grid = current_grid(low_na, high_na, steps)
     if pattern_ber(parameters, outcomes, grid[0]) <= target:
         raise ValueError(f"the ratio is already below {target:g} at {low_na:g} nA")
     for index in range(1, steps + 1):

@@ -216,6 +216,13 @@ class OneCurrent(unittest.TestCase):
         self.assertAlmostEqual(ber.pattern_ber(parameters, {73: 1.0}, current) / 1e-9, 1.0,
                                delta=0.01)
 
+    def test_floor_lies_between_the_ends(self):
+        parameters = ideal_parameters(sigma_fc=0.1, residue_fc_na=3e-4)
+        floor = ber.ratio_floor(parameters, {73: 1.0})
+        self.assertLess(floor, 1e-10)
+        self.assertLess(floor, ber.pattern_ber(parameters, {73: 1.0}, 2000.0))
+        self.assertLess(floor, ber.pattern_ber(parameters, {73: 1.0}, 150.0))
+
     def test_unreachable_target_fails(self):
         with self.assertRaises(ValueError):
             ber.one_current_for(ideal_parameters(sigma_fc=0.1), {73: 1.0}, 1e-9, high_na=150.0)

@@ -17,7 +17,7 @@ export PDK_ROOT
 PYTHON_EXE ?= python3
 MAGIC      := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all logic logic-bench noisy-logic search-noise flow layout unit test crossed mismatch strongarm-noise clean
+.PHONY: all logic logic-bench noisy-logic search-noise flow layout unit test crossed mismatch strongarm-noise ber-curve clean
 
 # ----------------------------------------------------------------------------
 # Main job: whole receiver at the typical corner
@@ -97,6 +97,7 @@ unit:
 	tclsh tests/test_noise.tcl
 	tclsh tests/test_search_noise.tcl
 	tclsh tests/test_flow.tcl
+	python3 tests/test_model.py
 	@mkdir -p build
 	tclsh scripts/measure.tcl stimulus build/prbs7_stimulus.spice
 	cmp build/prbs7_stimulus.spice tests/cases/prbs7_stimulus.spice
@@ -146,6 +147,28 @@ strongarm-noise:
 	@for corner in $(STRONGARM_CORNERS); do \
 	    signoff sim $(STRONGARM_DIR)/strongarm.toml strongarm_noise --corner $$corner --out $(STRONGARM_DIR)/$$corner || exit 1; \
 	done
+
+# ----------------------------------------------------------------------------
+# Bit-error ratio against the '1' current, outside CI
+# ----------------------------------------------------------------------------
+
+# The model's block runs at each corner, then the '1' current at which its
+# bit-error ratio first reaches 1e-9 and 1e-12, or the lowest ratio where it
+# never does; about 4 minutes of CPU a corner.
+BER_CORNERS ?= tt ss_cold ss_hot ff_cold
+BER_DIR     := build/ber_curve
+
+ber-curve:
+	@mkdir -p $(BER_DIR)
+	@cp $(CONFIG) $(BER_DIR)/curve.toml
+	@printf '\n[[bench]]\nname    = "ber_curve"\ncommand = "python3 -m model.bench --curve"\ncell    = ["frontend", "comparator", "dac", "bias"]\nminutes = 15\n' \
+	    >> $(BER_DIR)/curve.toml
+	@rm -f $(BER_DIR)/ber_curve.txt
+	@for corner in $(BER_CORNERS); do \
+	    signoff sim -j 1 $(BER_DIR)/curve.toml ber_curve --corner $$corner --out $(BER_DIR)/$$corner || exit 1; \
+	    grep '^one_na_at_\|^ber_floor' $(BER_DIR)/$$corner/spec/ber_curve/$$corner/command.log | sed "s/^/$$corner /" >> $(BER_DIR)/ber_curve.txt; \
+	done
+	@cat $(BER_DIR)/ber_curve.txt
 
 clean:
 	rm -rf build

@@ -39,20 +39,14 @@ THR           = 8
 CALIBRATIONS  = 20000
 SEED          = 1
 
-# frontend.sp: window 5 is dark after dark, window 7 a 2 uA '1', window 8
-# dark after it; each is sampled at the next CLK rising edge
-FRONTEND_ONE_NA = 2000.0
-FRONTEND_MEASURES = """
-* model: OUT - VREF where the comparator samples, CLK rising through VDD/2
-let sample_volts = v(out) - v(vref)
-meas tran sample_dark  find sample_volts when clk_level=0.5 rise=1 td=59n
-meas tran sample_one   find sample_volts when clk_level=0.5 rise=1 td=79n
-meas tran sample_after find sample_volts when clk_level=0.5 rise=1 td=89n
-print sample_dark sample_one sample_after
-"""
+# chain.sp: the analog core with its own comparator and DAC, sampled at the
+# CLK rising edge that ends each window named here
+CHAIN_EDGES_NS = {"dark_before_strong": 60.0, "strong": 70.0, "after_strong": 80.0,
+                  "dark_before_weak": 100.0, "weak": 110.0}
+CHAIN_STRONG_NA = 2000.0
+CHAIN_WEAK_NA   = 250.0
 
-FRONTEND_FIGURES   = ["gain_v_per_fc", "window_ns", "residue_16_fc", "pedestal_dark_fc",
-                      "pedestal_signed_fc", "sample_dark", "sample_one", "sample_after"]
+FRONTEND_FIGURES   = ["gain_v_per_fc", "window_ns", "residue_16_fc", "pedestal_dark_fc"]
 COMPARATOR_FIGURES = ["offset_mv"]
 DAC_FIGURES        = ["iin_code0_na", "bit0_na", "bit1_na", "bit2_na", "bit3_na", "bit4_na",
                       "bit5_na", "half_na", "quarter_na", "unit_na", "iin_code36_na"]
@@ -69,7 +63,7 @@ def say(name, value):
 # ----------------------------------------------------------------------------
 
 
-def prepare_deck(source, header, netlist, extra=""):
+def prepare_deck(source, header, netlist):
     """A block deck with signoff's header and cells in place of its own."""
     lines = Path(source).read_text().splitlines()
     if not lines:
@@ -84,11 +78,6 @@ def prepare_deck(source, header, netlist, extra=""):
             if not os.path.isabs(path) and (ROOT / path).exists():
                 line = f".include {ROOT / path}"
         body.append(line)
-    if extra:
-        ends = [index for index, line in enumerate(body) if line.strip().lower() == ".endc"]
-        if not ends:
-            raise RunError(f"{source} has no .endc for the model's measures")
-        body[ends[-1]:ends[-1]] = extra.strip("\n").splitlines()
     return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + body) + "\n"
 
 
@@ -102,13 +91,13 @@ def run(command, directory, log_name, source, cwd=None):
     return text
 
 
-def simulate(name, source, settings, extra="", files=None):
+def simulate(name, source, settings, files=None):
     directory = settings["dir"] / name
     directory.mkdir(parents=True, exist_ok=True)
     (directory / ".spiceinit").write_text(SPICEINIT)
     for file_name, text in (files or {}).items():
         (directory / file_name).write_text(text)
-    deck = prepare_deck(ROOT / source, settings["header"], settings["netlist"], extra)
+    deck = prepare_deck(ROOT / source, settings["header"], settings["netlist"])
     (directory / "run.sp").write_text(deck)
     text = run(["ngspice", "-b", "run.sp"], directory, "run.log", source)
     check_log(text, f"{name}/run.log")
@@ -134,18 +123,33 @@ def light_subcircuit(currents_na):
 # ----------------------------------------------------------------------------
 
 
-def parameters_from(frontend, comparator, dac, sigma_fc):
-    gain = frontend["gain_v_per_fc"]
+def chain_charges(rows, gain):
+    """Charge at the comparator at each of the chain's named edges, in fC."""
     if gain <= 0:
         raise RunError("the front end's charge gain is not positive")
-    one_fc = (frontend["sample_one"] - frontend["sample_dark"]) / gain
-    window = one_fc / (FRONTEND_ONE_NA * ber.FC_PER_NA_NS)
-    residue = (frontend["sample_after"] - frontend["sample_dark"]) / gain / FRONTEND_ONE_NA
-    static = frontend["sample_dark"] / gain - window * DARK_NA * ber.FC_PER_NA_NS
+    names = list(CHAIN_EDGES_NS)
+    volts = samples_at_edges(rows, [CHAIN_EDGES_NS[name] * 1e-9 for name in names], 1e-9)
+    return {name: value / gain for name, value in zip(names, volts)}
+
+
+def parameters_from(chain, gain, comparator, dac, sigma_fc):
     converter = ber.Dac(code0_na=dac["iin_code0_na"],
                         bits_na=[dac[f"bit{index}_na"] for index in range(6)],
                         half_na=dac["half_na"], quarter_na=dac["quarter_na"],
                         unit_na=dac["unit_na"])
+
+    # The charge per current is taken at the 0.25 uA '1' of the ber row,
+    # because the front end compresses a 2 uA bit slightly (1% at tt).
+    weak_fc = chain["weak"] - chain["dark_before_weak"]
+    window = weak_fc / (CHAIN_WEAK_NA * ber.FC_PER_NA_NS)
+    if window <= 0:
+        raise RunError("the chain's 0.25 uA bit gives no charge")
+    residue = (chain["after_strong"] - chain["dark_before_strong"]) / CHAIN_STRONG_NA
+
+    # dark window with the DAC held at its code
+    steady_na = DARK_NA + converter.drawn_na(HELD_CODE, HELD_HALF)
+    static = chain["dark_before_weak"] - window * steady_na * ber.FC_PER_NA_NS
+
     return ber.Parameters(window_ns=window, residue_fc_na=residue, static_fc=static,
                           offset_fc=comparator["offset_mv"] * 1e-3 / gain,
                           sigma_fc=sigma_fc, dac=converter, dark_na=DARK_NA)
@@ -177,8 +181,9 @@ def main(arguments):
         raise RunError(f"{missing.args[0]} is not set; run the bench through signoff")
 
     # block benches
-    _, text = simulate("frontend", "benches/frontend.sp", settings, FRONTEND_MEASURES)
+    _, text = simulate("frontend", "benches/frontend.sp", settings)
     frontend = read_figures(text, FRONTEND_FIGURES, "frontend/run.log")
+    gain = frontend["gain_v_per_fc"]
     directory, _ = simulate("noise", "benches/noise.sp", settings)
     text = run(["tclsh", str(ROOT / "scripts/noise.tcl"), str(directory)], directory,
                "noise.log", "scripts/noise.tcl")
@@ -188,9 +193,18 @@ def main(arguments):
     _, text = simulate("dac", "benches/dac.sp", settings)
     dac = read_figures(text, DAC_FIGURES, "dac/run.log")
 
-    parameters = parameters_from(frontend, comparator, dac, sigma_fc)
-    for name in ["gain_v_per_fc", "window_ns", "residue_16_fc", "pedestal_dark_fc"]:
+    # charge at the comparator, from the analog core
+    directory, _ = simulate("chain", "benches/model/chain.sp", settings)
+    rows = read_table((directory / "samples.dat").read_text(), SAMPLE_COLUMNS,
+                      "chain/samples.dat")
+    chain = chain_charges(rows, gain)
+
+    parameters = parameters_from(chain, gain, comparator, dac, sigma_fc)
+    for name in FRONTEND_FIGURES:
         say(name, frontend[name])
+    say("chain_dark_fc", chain["dark_before_weak"])
+    say("strong_window_ns", (chain["strong"] - chain["dark_before_strong"])
+        / (CHAIN_STRONG_NA * ber.FC_PER_NA_NS))
     say("effective_window_ns", parameters.window_ns)
     say("residue_fc_per_ua", parameters.residue_fc_na * 1e3)
     say("static_fc", parameters.static_fc)
@@ -201,7 +215,7 @@ def main(arguments):
 
     # transistors against the model over 64 bits
     if not curve:
-        compare(parameters, frontend["gain_v_per_fc"], settings)
+        compare(parameters, gain, settings)
 
     # calibration outcomes from the noisy logic bench
     balance = ber.balance_half_steps(parameters)

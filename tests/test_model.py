@@ -314,24 +314,89 @@ class SimulationOutput(unittest.TestCase):
 
 class DeckPreparation(unittest.TestCase):
 
-    def test_cells_dropped_and_measures_inserted(self):
+    def test_cells_dropped_and_includes_resolved(self):
         with tempfile.TemporaryDirectory() as folder:
             source = Path(folder) / "deck.sp"
             source.write_text("title\n.include circuits/frontend.spice\n"
                               ".include benches/core_drive.spice\n.control\ntran 1n 2n\n"
                               ".endc\n.end\n")
-            deck = bench.prepare_deck(source, "/h.spice", "/n.spice", "print x\n").splitlines()
+            deck = bench.prepare_deck(source, "/h.spice", "/n.spice").splitlines()
         self.assertEqual(deck[:3], ["title", ".include /h.spice", ".include /n.spice"])
         self.assertNotIn(".include circuits/frontend.spice", deck)
         self.assertIn(f".include {bench.ROOT / 'benches/core_drive.spice'}", deck)
-        self.assertEqual(deck[-3:], ["print x", ".endc", ".end"])
+        self.assertEqual(deck[-3:], ["tran 1n 2n", ".endc", ".end"])
 
-    def test_measures_need_a_control_block(self):
+    def test_empty_deck_fails(self):
         with tempfile.TemporaryDirectory() as folder:
             source = Path(folder) / "deck.sp"
-            source.write_text("title\nR1 a 0 1\n.end\n")
+            source.write_text("")
             with self.assertRaises(RunError):
-                bench.prepare_deck(source, "/h.spice", "/n.spice", "print x\n")
+                bench.prepare_deck(source, "/h.spice", "/n.spice")
+
+
+# ----------------------------------------------------------------------------
+# Charge at the comparator from the chain
+# ----------------------------------------------------------------------------
+
+CHAIN_LIGHT_NA = [0.0] * 6 + [2000.0, 0.0, 0.0, 0.0, 250.0]
+
+
+def chain_waveform(charges_fc, gain):
+    """CLK rising every 10 ns from 10 ns; OUT - VREF holds window k's charge
+    from 5 ns before to 5 ns after the edge that ends it."""
+    lines = [" ".join(bench.SAMPLE_COLUMNS)]
+    for step in range(0, 11501):
+        time = step * 1e-11
+        phase = time % 10e-9
+        clock = 1.8 if 0.1e-9 <= phase < 5e-9 and time > 5e-9 else 0.0
+        window = min(len(charges_fc) - 1, max(0, round(time / 10e-9) - 1))
+        lines.append(f"{time:.6e} {clock} {0.8 + gain * charges_fc[window]:.9e} 0.8 1.8")
+    return "\n".join(lines) + "\n"
+
+
+def dac_figures(dac):
+    figures = {f"bit{index}_na": value for index, value in enumerate(dac.bits_na)}
+    figures.update(iin_code0_na=dac.code0_na, half_na=dac.half_na,
+                   quarter_na=dac.quarter_na, unit_na=dac.unit_na)
+    return figures
+
+
+class Chain(unittest.TestCase):
+
+    def test_charges_at_the_named_edges(self):
+        charges = [0.01 * index for index in range(len(CHAIN_LIGHT_NA))]
+        rows = read_table(chain_waveform(charges, 0.02), bench.SAMPLE_COLUMNS, "table")
+        found = bench.chain_charges(rows, 0.02)
+        for name, edge_ns in bench.CHAIN_EDGES_NS.items():
+            self.assertAlmostEqual(found[name], charges[round(edge_ns / 10) - 1], places=6)
+
+    def test_short_run_or_bad_gain_fails(self):
+        charges = [0.0] * len(CHAIN_LIGHT_NA)
+        rows = read_table(chain_waveform(charges, 0.02), bench.SAMPLE_COLUMNS, "table")
+        with self.assertRaises(RunError):
+            bench.chain_charges(rows[:10000], 0.02)
+        with self.assertRaises(RunError):
+            bench.chain_charges(rows, 0.0)
+
+    def test_parameters_recovered_from_known_charges(self):
+        expected = ideal_parameters(static_fc=-0.18, residue_fc_na=7e-5, window_ns=7.9)
+        charges = ber.sampled_charges(expected, CHAIN_LIGHT_NA, bench.HELD_CODE,
+                                      bench.HELD_HALF, periodic=False)
+        chain = {name: charges[round(edge_ns / 10) - 1]
+                 for name, edge_ns in bench.CHAIN_EDGES_NS.items()}
+        found = bench.parameters_from(chain, 0.02, {"offset_mv": 1.4},
+                                      dac_figures(expected.dac), 0.09)
+        self.assertAlmostEqual(found.window_ns, 7.9, places=9)
+        self.assertAlmostEqual(found.residue_fc_na, 7e-5, places=12)
+        self.assertAlmostEqual(found.static_fc, -0.18, places=9)
+        self.assertAlmostEqual(found.offset_fc, 0.07, places=12)
+        self.assertEqual(found.dac.bits_na, expected.dac.bits_na)
+
+    def test_dark_weak_bit_fails(self):
+        chain = dict.fromkeys(bench.CHAIN_EDGES_NS, 0.1)
+        with self.assertRaises(RunError):
+            bench.parameters_from(chain, 0.02, {"offset_mv": 1.4},
+                                  dac_figures(ideal_parameters().dac), 0.09)
 
 
 # ----------------------------------------------------------------------------

@@ -53,6 +53,9 @@ DAC_FIGURES        = ["iin_code0_na", "bit0_na", "bit1_na", "bit2_na", "bit3_na"
 
 SAMPLE_COLUMNS = ["time", "v(clk)", "v(xdut.out)", "v(xdut.vref)", "v(vdd)"]
 
+# benches/dac.sp feeds the DAC from an ideal 960 nA reference
+DAC_REFERENCE_NA = 960.0
+
 
 def say(name, value):
     print(f"{name} = {value:.6g}", flush=True)
@@ -132,6 +135,14 @@ def chain_charges(rows, gain):
     return {name: value / gain for name, value in zip(names, volts)}
 
 
+def referred_to_bias(dac, idac_na):
+    """DAC bench currents scaled from its ideal reference to the bias's IDAC."""
+    if not idac_na > 0:
+        raise RunError(f"the bias gives no DAC reference current ({idac_na} nA)")
+    scale = idac_na / DAC_REFERENCE_NA
+    return {name: value * scale for name, value in dac.items()}
+
+
 def parameters_from(chain, gain, comparator, dac, sigma_fc):
     converter = ber.Dac(code0_na=dac["iin_code0_na"],
                         bits_na=[dac[f"bit{index}_na"] for index in range(6)],
@@ -193,6 +204,12 @@ def main(arguments):
     _, text = simulate("dac", "benches/dac.sp", settings)
     dac = read_figures(text, DAC_FIGURES, "dac/run.log")
 
+    # Every DAC current mirrors IDAC, which the DAC bench replaces with an
+    # ideal source, so the bias's own IDAC at the corner scales them all.
+    _, text = simulate("bias", "benches/bias.sp", settings)
+    idac_na = read_figures(text, ["idac_na"], "bias/run.log")["idac_na"]
+    dac = referred_to_bias(dac, idac_na)
+
     # charge at the comparator, from the analog core
     directory, _ = simulate("chain", "benches/model/chain.sp", settings)
     rows = read_table((directory / "samples.dat").read_text(), SAMPLE_COLUMNS,
@@ -211,6 +228,7 @@ def main(arguments):
     say("offset_mv", comparator["offset_mv"])
     say("offset_fc", parameters.offset_fc)
     say("sigma_fc", sigma_fc)
+    say("idac_na", idac_na)
     say("unit_na", dac["unit_na"])
 
     # transistors against the model over 64 bits

@@ -399,6 +399,24 @@ class Chain(unittest.TestCase):
                                   dac_figures(ideal_parameters().dac), 0.09)
 
 
+class BiasReference(unittest.TestCase):
+
+    def test_currents_follow_idac(self):
+        dac = dac_figures(ideal_parameters().dac)
+        scaled = bench.referred_to_bias(dac, 912.0)
+        self.assertAlmostEqual(scaled["unit_na"], 14.25, places=9)
+        self.assertAlmostEqual(scaled["bit5_na"], 456.0, places=9)
+        self.assertAlmostEqual(scaled["iin_code0_na"], 552.5 * 0.95, places=9)
+        higher = bench.referred_to_bias(dac, 1008.0)
+        self.assertAlmostEqual(higher["unit_na"], 15.75, places=9)
+
+    def test_missing_reference_fails(self):
+        dac = dac_figures(ideal_parameters().dac)
+        for idac_na in (0.0, -960.0, float("nan")):
+            with self.assertRaises(RunError):
+                bench.referred_to_bias(dac, idac_na)
+
+
 # ----------------------------------------------------------------------------
 # Noisy logic bench output
 # ----------------------------------------------------------------------------

@@ -17,7 +17,7 @@ export PDK_ROOT
 PYTHON_EXE ?= python3
 MAGIC      := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all logic logic-bench noisy-logic search-noise flow layout unit test crossed mismatch strongarm-noise ber-curve clean
+.PHONY: all logic logic-bench noisy-logic search-noise flow layout unit test crossed mismatch startup-mismatch strongarm-noise ber-curve clean
 
 # ----------------------------------------------------------------------------
 # Main job: whole receiver at the typical corner
@@ -119,6 +119,14 @@ crossed:
 # whole receiver over five fixed-seed mismatch samples at tt
 mismatch: logic
 	signoff sim $(CONFIG) threshold prbs7 --corner tt --samples 5 --out build/mismatch
+
+# bias start-up over 20 fixed-seed mismatch samples at every locked corner
+STARTUP_CORNERS ?= tt ss_cold ss_hot ff_cold
+
+startup-mismatch:
+	@for corner in $(STARTUP_CORNERS); do \
+	    signoff sim $(CONFIG) startup --corner $$corner --samples 20 --out build/startup_mismatch/$$corner || exit 1; \
+	done
 
 # calibrated threshold spread over a half step of balance points, in half
 # steps (sigma 1.7 is the ss_hot window noise), outside CI

@@ -148,7 +148,32 @@ Each trial takes four windows: the first after a code change belongs to the
 old code, and the other three are a majority vote. During the search the
 threshold is a quarter step (3.75 nA) lower, so the search rounds to the
 nearest half step. The result is applied with THR added (saturating at 63),
-and DONE rises with it, 32 cycles after the CAL edge.
+and DONE rises with it, 32 cycles after the CAL edge. D, H and Q leave their
+own flip-flops, loaded with the next code, so the code settles within the
+reset phase.
+
+Window noise spreads the result, because a vote near the balance point can be
+wrong. The spread was measured on the RTL with a comparator model that adds
+Gaussian noise to each decision (``make search-noise``, 2000 calibrations at
+each of nine balance points over one half step). The table gives the worst
+standard deviation of the result over those points.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Window noise, half steps
+     - Spread, half steps
+     - Spread, fC
+   * - 1.0
+     - 0.71
+     - 0.040
+   * - 1.7 (ss_hot)
+     - 1.06
+     - 0.059
+
+At 1.7 half steps of noise, 12.7% of calibrations end a DAC step or more low.
+The bit-error model of section 7 carries this spread.
 
 3.4 Reset schedule at the slow and fast corners
 -----------------------------------------------
@@ -252,8 +277,8 @@ The receiver is made of the blocks below, each one subcircuit in one file.
        quarter-step cells, 400 nA source
    * - logic
      - rtl/, built into build/logic/logic.spice
-     - CAL synchroniser, search, threshold code and data path on
-       sky130_fd_sc_hd, 145 cells
+     - CAL synchroniser, search, threshold code, DAC code registers and
+       data path on sky130_fd_sc_hd, 152 cells
 
 5 Noise estimate
 ================
@@ -345,3 +370,152 @@ right in all of them. The held inputs include the comparator's own offset
 (sigma 4.9 mV in its bench, about 0.25 fC at OUT), which the calibration
 takes up, so under mismatch that reading overstates the error. The decisions
 bound the error below 0.15 fC in every sample.
+
+The bias was started over 20 fixed-seed mismatch samples at every locked
+corner (``make startup-mismatch``, schematic). Each sample holds four bias
+instances with their own draws, one for each start-up case of the startup
+bench. The table gives the slowest instance's time until every output is in
+its band (VREF 0.75 to 0.85 V, IFE 7 to 13 µA, IDAC 864 to 1056 nA).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Corner
+     - Slowest of 80 instances, µs
+   * - tt
+     - 5.20
+   * - ss_cold
+     - 7.48
+   * - ss_hot
+     - 6.47
+   * - ff_cold
+     - 4.83
+
+Sigma of VREF over 40 instances is 7.5 mV at ss_hot, so both band edges
+stand about 4.5 sigma away.
+
+7 Bit-error ratio
+=================
+
+The bit-error ratio is judged on a model (model/ber.py) whose parameters the
+``model`` bench takes from block runs at each corner: the charge per unit of
+photocurrent, the pedestal and the residue that a bit leaves in the next
+window, the window noise of section 5, the comparator offset and the DAC
+currents. The pedestal, the residue and the charge per current come from a
+short run of the analog core with its own comparator and DAC
+(benches/model/chain.sp), and the DAC currents are scaled to the bias's own
+IDAC at the corner, because the DAC bench feeds the DAC from an ideal
+reference. Each bit's sampled charge at IN is the window times
+the net current, plus the pedestal and the residue of the previous bit. Its
+error probability is a Gaussian tail against the window noise, with the
+bit's own shot noise added, and is weighted by the share of each calibrated
+result from the noisy logic bench of section 3.3 (20000 seeded
+calibrations at the corner's noise). The figure is the worst bit of a PRBS7
+period with every '1' at 0.25 µA and every '0' at 20 nA.
+
+The model is checked against the transistors on a 64-bit PRBS7 run of the
+analog core (ones alternating 2 µA and 0.25 µA, zeros at 20 nA, DAC code 36
+with the half step). The agreement figure is the largest per-bit difference
+of sampled charge over the larger of 0.1 fC and 5% of the charge. The table
+gives both figures at each corner from the model bench (``signoff sim
+signoff/gandump.toml model --corner C``, the run that CI makes), with the
+window noise and unit current that the model took.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Corner
+     - Bit-error ratio
+     - Agreement
+     - Window noise, fC
+     - Unit current, nA
+   * - tt
+     - 7.1e-14
+     - 0.50
+     - 0.089
+     - 14.78
+   * - ss_cold
+     - 1.5e-15
+     - 0.74
+     - 0.083
+     - 14.97
+   * - ss_hot
+     - 6.9e-10
+     - 0.81
+     - 0.097
+     - 14.09
+   * - ff_cold
+     - 1.0e-16
+     - 0.70
+     - 0.083
+     - 15.32
+
+The ratio at ss_hot meets its 1e-9 limit with little margin and misses the
+stretch limit of 1e-12. It is set by the rare calibrations that window noise
+ends two DAC steps low. Result 71 (in half steps) came out of 0.09% of the
+20000 seeded calibrations, against 75 most often, and leaves a per-bit error
+of 6.6e-7, which alone gives 5.9e-10 of the figure. A refinement of the
+search by up-down tracking (section 3.3 and doc/failures.rst, section 1.10)
+would remove such outcomes and was not taken.
+
+The '1' current at which the ratio reaches 1e-9 and 1e-12 is given below
+(``make ber-curve``, model, one run at each corner). The ratio does not fall monotonically
+with the '1' current, because a strong '1' leaves more residue on the next
+'0'.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 50
+
+   * - Corner
+     - 1e-9
+     - 1e-12
+   * - tt
+     - 199 nA
+     - 212 nA
+   * - ss_cold
+     - 198 nA
+     - 213 nA
+   * - ss_hot
+     - 202 nA
+     - not reached, the lowest ratio is 5.9e-10
+   * - ff_cold
+     - 196 nA
+     - 208 nA
+
+8 Logic layout
+==============
+
+The logic cell's own netlist is placed and routed by the kit's stock
+OpenROAD flow (``make flow``, scripts/flow.tcl) on sky130_fd_sc_hd, and
+timed at the flow's slow (ss_100C_1v60) and fast (ff_n40C_1v95) corners with
+a 5% derate. Both libraries lie beyond the 0 to 70 °C range, on the
+pessimistic side, because the kit has none at 1.62 V and 70 °C. The
+interface is constrained as listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Pins
+     - Constraint
+   * - CLK
+     - 10 ns, high for the first 2 ns
+   * - DEC
+     - arrives at most 0.4 ns after the CLK rising edge, captured at the
+       falling edge
+   * - D, H, Q
+     - settled before the CLK falling edge, 5 fF each
+   * - DOUT
+     - against CLK, 0.5 ns setup and 1.0 ns hold for the DCLK buffer, 2 fF
+   * - EN, CAL, THR, CODE, DONE
+     - static, not timed
+
+The routed cell is 69.6 × 69.6 µm with 49% utilisation and has no routing
+or antenna violation. The worst setup slack is 0.072 ns at the slow corner,
+on the DAC code pins, and the worst hold slack 0.151 ns at the fast corner
+(``flow`` bench, the run that CI makes). The setup margin is thin, and about
+0.15 ns of the path is the port buffer that the flow chose.
+

@@ -145,10 +145,14 @@ not built yet, the entry says so, and signoff/pending lists the part.
        12% of majorities, so the search can end 0.9 step low, 0.19 fC in all.
        Transient devices are silent, so the threshold row cannot see it.
      - high
-     - Not fixed yet. The search keeps its majority of three. The noise term
-       must enter the bit-error model and a noisy logic bench, and a tracking
-       step averaged over many votes is the candidate fix.
-     - Still open; listed in signoff/pending as ``search_noise``.
+     - The search keeps its majority of three. The spread of its result is
+       measured on the RTL with a noisy comparator model, and the bit-error
+       model weights each calibrated result by its share at the corner's
+       own noise. Up-down tracking over 64 more windows halved the spread
+       in a study but was not taken (doc/failures.rst, section 1.10).
+     - ``make search-noise`` (1.06 half steps rms at 1.7 half steps of
+       noise); ``model`` bench at every corner, which runs the noisy logic
+       bench (ber met at every corner, 6.9e-10 at ss_hot).
    * - R2
      - A calibration started soon after enable runs on a bias that is not up
        and reports DONE; CAL already high at enable is ambiguous.
@@ -263,7 +267,9 @@ The locked corners move process, supply, temperature and passives together.
 Each block's bench was also run once, outside CI, at four crossings within
 the specification's ranges (benches/crossed.toml, ``make crossed``), on the
 schematic as it stood with the front end's wire estimates, before the layout
-replaced them. The table gives what failed and where each case stands.
+replaced them. The bias bench was run there again after the bias was revised
+for start-up under mismatch (``signoff sim benches/crossed.toml bias``). The
+table gives what failed and where each case stands.
 
 .. list-table::
    :header-rows: 1
@@ -295,8 +301,9 @@ replaced them. The table gives what failed and where each case stands.
      - listed as ``crossed_frontend``
    * - passives low and high
      - bias
-     - IDAC 1164 nA (+21%) and 794 nA (−17%), as the unit current is a
-       bandgap voltage over a kit resistor
+     - IDAC 1158 nA (+21%) and 791 nA (−18%) with the revised bias (1164
+       and 794 nA before), as the unit current is a bandgap voltage over a
+       kit resistor
      - listed as ``crossed_unit_current``; no trim pin exists
    * - all four
      - comparator

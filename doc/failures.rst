@@ -467,6 +467,125 @@ inside the whole receiver.
      - Not fixed. A repair of the reset driver alone will not restore the
        phase margin. Listed in signoff/pending as ``frontend_layout``.
 
+1.9 Bias under mismatch
+-----------------------
+
+The start-up bench was run over 20 fixed-seed mismatch samples at each
+locked corner (``make startup-mismatch``). Each of its four cases is a bias
+instance with its own mismatch draw, so a run holds 80 instances.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - VREF settled at 0.727 to 0.750 V, under its 0.75 V band edge, in 5
+       of 80 instances at ss_cold. 16 of 20 samples failed at ss_hot, 1 at
+       tt and 5 at ff_cold, and the bench printed the run length (1041 µs).
+     - The nominal VREF stood 28 mV (ss_cold) and 13 mV (ss_hot) inside
+       its band with a mismatch sigma of 17 mV. R3 (res_generic_nd,
+       +1.42e-3/K) gave VREF 7.4% of drift over 0 to 70 °C while the unit
+       current stayed flat. The amplifier's input pair and the core's
+       sources gave most of the sigma.
+     - 24 emitters in the ΔVBE branch, a W 40 L 8 input pair, a W 3 L 6
+       mirror finger, R1/R2 = 8 so that IDAC takes part of the drift, and
+       a 2 pF compensation capacitor. Sigma of VREF is 7.5 mV at ss_hot,
+       and every instance settles within 7.5 µs at every corner.
+   * - With a lower R1, some instances parked with VREF near 0.3 V and the
+       start-up clamp released. One front end bench sample at ss_cold had
+       shown VREF at 0.31 V before.
+     - The clamp was released at the floor current, 39% of nominal at
+       ss_cold, where the pnps do not conduct and the amplifier follows
+       its own offset.
+     - The clamp is released from VREF, which tracks the core voltage, at
+       55 to 70% of nominal. The planted clamp slip now reads 172 µs at
+       ss_cold.
+
+1.10 Logic timing and calibration noise
+---------------------------------------
+
+The logic was taken through the kit's stock OpenROAD flow
+(``make flow``, scripts/flow.tcl) and its search was run with a noisy
+comparator model on the RTL (``make search-noise``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Setup slack −1.044 ns at the slow corner (ss_100C_1v60, 5% derate)
+       on D[0], which must settle before CLK falls.
+     - The code passed through the select logic and a mux after its
+       registers (1.27 ns), behind 0.76 ns of clock tree and 0.79 ns of
+       clock-to-Q.
+     - D, H and Q come from their own flip-flops, loaded with the next
+       code, and synthesis keeps Q apart from the search flag it
+       duplicates. Slack is +0.072 ns. A dfrtp_4 for these registers gave
+       −0.066 ns, because its clock-to-Q at the slow corner is longer, and
+       was not kept.
+   * - The flow's own final report gave +1.98 ns of slack on the same
+       path.
+     - After global routing the stock flow rewrites the clock without its
+       2 ns high phase, so the falling edge moves to 5 ns.
+     - A hook reads the SDC again after global routing. The flow's report
+       and the script's own timing of each corner then agree.
+   * - The logic bench passed with a slip that counts the first decision
+       after a code change, which belongs to the old code, as a vote.
+     - With noiseless decisions the two votes on the new code always win.
+     - The bench reruns its dark currents with the old-code decision and
+       the first new-code decision inverted at each code change. The slip
+       gives 13 failures (tests/faults/stale_vote.patch).
+   * - Under window noise the calibrated threshold spreads by up to 1.06
+       half steps rms (0.059 fC) at 1.7 half steps of noise, the ss_hot
+       estimate, and 12.7% of calibrations end a DAC step or more low.
+     - A majority of three is wrong often near the balance point, and the
+       search cannot undo a wrong step.
+     - Not changed. The bit-error model takes the spread from the same
+       noisy bench and meets its row at every corner. Up-down tracking over
+       64 more windows with the rounded mean as the result brought the
+       spread to 0.503 half steps (0.028 fC) in a study, but it grew the
+       logic from 145 to 329 cells and every whole-receiver bench by 64
+       windows at each corner, so it was not taken into the product.
+
+1.11 Bit-error model
+--------------------
+
+The model bench (``model``, python3 -m model.bench) was brought up one
+corner at a time on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Single bits of the 64-bit transistor run were up to 0.6 fC (tt) and
+       1.4 fC (ff_cold) away from a run at a 20 ps step.
+     - The trapezoidal rule at a 0.1 ns step limit rings on the clock and
+       reset edges.
+     - Gear integration at the same step, within 0.04 fC of the 20 ps run
+       at tt and at half its CPU time.
+   * - Agreement 1.57 at tt and 1.84 at ff_cold, with the model a near
+       constant 0.12 to 0.17 fC above the transistors on small bits.
+     - The model took its pedestal from the front end's bench, whose
+       comparator stand-in samples differently: the pedestal at the sample
+       is −0.059 fC there and −0.182 fC on the analog core at tt.
+     - The charge at the comparator (pedestal, residue and charge per
+       current) comes from a short run of the analog core with its own
+       comparator and DAC (benches/model/chain.sp), with a stimulus of its
+       own. Agreement is now at most 0.81 at every corner.
+   * - The model's unit current was 14.84 nA at every corner.
+     - The DAC bench feeds the DAC from an ideal 960 nA reference, while
+       the bias's IDAC is 911 nA at ss_hot.
+     - The model runs the bias bench and scales every DAC current by IDAC
+       over 960 nA. The bit-error ratio at ss_hot rose from 7.2e-11 to
+       6.9e-10, against 1e-9.
+
 2 Bench CPU time
 ================
 

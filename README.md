@@ -45,7 +45,10 @@ threshold error, pedestal, phase margin in the reset state and power. The
 receiver's configuration judges them on the schematic until the drawn front
 end meets them (frontend_layout in signoff/pending). The logic rows come from
 Icarus runs of the RTL and of the logic cell's netlist read back into
-Verilog. All figures were printed by one `.ci/run` from a clean clone
+Verilog, and the flow rows from the logic cell's netlist routed by the kit's
+stock OpenROAD flow and timed at its slow and fast corners with a 5% derate.
+The bit-error rows come from the Python model (model/), whose parameters the
+model bench takes from block runs at each corner. All figures were printed by one `.ci/run` from a clean clone
 (`make test`, which runs `signoff run` on both configurations), which ended
 SIGNOFF OPEN with every miss on the pending list.
 
@@ -65,8 +68,12 @@ SIGNOFF OPEN with every miss on the pending list.
 | logic_bench | logic | 0 failures | no corner | 0 | yes | RTL and gate level |
 | logic_reset | logic | 0 unknown outputs | no corner | 0 | yes | gate level |
 | pedestal_drawn | frontend (analog configuration) | no value | no value at any corner | ≤ 0.15 fC | no | extracted layout |
-| ber, ber_stretch, model_agreement | model | not built | | | no | |
-| flow_violations, flow_setup_slack, flow_hold_slack | flow | not built | | | no | |
+| ber | model | 7.1e-14 | 6.9e-10 at ss_hot | ≤ 1e-9 | yes | model |
+| ber_stretch | model | 7.1e-14 | 6.9e-10 at ss_hot | ≤ 1e-12 | no: at ss_hot (stretch, gates nothing) | model |
+| model_agreement | model | 0.50 | 0.81 at ss_hot | ≤ 1 | yes | model against schematic |
+| flow_violations | flow | 0 | one run of the stock flow | 0 | yes | routed logic |
+| flow_setup_slack | flow | one run, timed at the flow's slow and fast corners | 0.072 ns at the slow corner | ≥ 0 ns | yes, thin | routed logic |
+| flow_hold_slack | flow | one run, timed at the flow's slow and fast corners | 0.151 ns at the fast corner | ≥ 0 ns | yes | routed logic |
 
 The drawn front end is DRC clean in Magic and in the kit's KLayout deck, and
 LVS matches its schematic, at 276 × 272 µm. On its extracted netlist the
@@ -85,6 +92,14 @@ receiver's own comparator and DAC, were seen in runs outside CI that no
 bench or make target of the project repeats yet, so their figures are not
 given here. The output load with which the power row is met is in the
 datasheet, section 2.
+
+The bias was revised so that it starts and settles in its band under
+mismatch: over 20 fixed-seed samples of the start-up bench at every locked
+corner (`make startup-mismatch`, four bias instances a sample), the slowest
+instance settles in 7.48 µs at ss_cold, where 5 of 80 had never reached the
+band before. The bit-error ratio meets its row at ss_hot with little margin
+(6.9e-10 against 1e-9), set by rare calibrations that window noise ends two
+DAC steps low; the datasheet, section 7, gives the breakdown.
 
 The pedestal figures come from the front end's own bench, which loads the
 front end with stand-ins for the comparator (track switches and hold
@@ -105,8 +120,9 @@ Two commands do all the work, from the project's root:
 
 The project needs the sky130A kit under `$PDK_ROOT` (default /opt/pdk),
 ngspice 45, Yosys with read_slang, Icarus Verilog, Magic, Netgen, KLayout and
-its Python module, tclsh with tcllib, GNU make and `signoff`, the project's
-sign-off tool. `.ci/run` installs the Debian
+its Python module, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`
+(default /opt/orfs/flow), Python 3 with NumPy, tclsh with tcllib, GNU make
+and `signoff`, the project's sign-off tool. `.ci/run` installs the Debian
 packages among them and calls `make test`.
 
 ## Sign-off
@@ -117,13 +133,17 @@ signoff/pending, the verdict is SIGNOFF OPEN.
 
 | Configuration | Judges |
 |---|---|
-| signoff/gandump.toml | every row of the receiver's locked limits (signoff/gandump.limits.toml, an unchanged copy) at the locked corners, and a planted start-up slip |
+| signoff/gandump.toml | every row of the receiver's locked limits (signoff/gandump.limits.toml, an unchanged copy) at the locked corners, and three planted slips: a start-up clamp (startup row), a vote counted on the wrong window (logic bench) and a DAC reference diode of half its size (ber) |
 | signoff/frontend.toml | the drawn front end: Magic and KLayout DRC, LVS, extraction, the locked row pedestal_drawn (signoff/frontend.limits.toml) on the extracted netlist, and a planted layout slip |
 
 Longer runs stay outside CI as make targets: `make crossed` (block benches at
 the crossed corners), `make mismatch` (threshold and prbs7 over five
-fixed-seed mismatch samples at tt) and `make strongarm-noise`. Their results
-are in the datasheet and doc/design_review.rst.
+fixed-seed mismatch samples at tt), `make startup-mismatch` (the start-up
+bench over 20 samples at every locked corner), `make strongarm-noise`,
+`make search-noise` (the calibration's spread under window noise on the RTL)
+and `make ber-curve` (the bit-error ratio against the '1' current from the
+model). Their results are in the datasheet, doc/design_review.rst and
+doc/failures.rst.
 
 ## Layout of the repository
 
@@ -131,8 +151,9 @@ are in the datasheet and doc/design_review.rst.
 |---|---|
 | circuits/ | one SPICE subcircuit per block, and the top level `receiver` with `analog_core` |
 | rtl/ | the logic in SystemVerilog |
+| model/ | the bit-error model in Python and its command bench |
 | benches/ | ngspice benches, one per measurement |
-| scripts/ | synthesis, the netlist writers, and the measurement scripts |
+| scripts/ | synthesis, the netlist writers, the stock-flow script and the measurement scripts |
 | layout/ | the front end's layout script and its picture generator |
 | tests/ | tests of the measurement scripts, the logic benches, planted faults (tests/faults) and generated test inputs (tests/cases) |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |

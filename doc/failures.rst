@@ -585,14 +585,28 @@ corner at a time on the schematic.
      - The model runs the bias bench and scales every DAC current by IDAC
        over 960 nA. The bit-error ratio at ss_hot rose from 7.2e-11 to
        6.9e-10, against 1e-9.
+   * - The planted DAC reference slip (tests/faults/dac_reference_units.patch)
+       is not counted as caught. It fails ber at tt (0.188) and ss_hot
+       (0.070) in the faulted copy.
+     - At ss_cold the faulted copy's noise bench finds IN 30.5 mV from VREF
+       at its operating point and stops, because the doubled units unbalance
+       the DAC at the held code. The model bench then gives no value there,
+       and signoff counts a run without a value as no catch.
+     - Not fixed. A slip that moves the model without upsetting the DAC
+       balance at the held code is still to be found; listed in
+       signoff/pending.
 
 2 Bench CPU time
 ================
 
 The CPU time of each CI bench at its slowest corner is listed below, as
 ngspice's total analysis time on one thread (model loading not included),
-from one ``.ci/run`` on a clean clone, on the schematic except where the
-extracted layout is named.
+or for a command bench the CPU time it reports. The figures come from one
+``.ci/run`` on a clean clone, on the schematic, except the extracted front
+end's, which comes from the run before it. Every bench that did not change
+took about 1.8 times the CPU time of the same bench in a run two revisions
+earlier on this machine (ac 33 s against 18 s), so the figures vary with the
+machine's load.
 
 .. list-table::
    :header-rows: 1
@@ -604,36 +618,48 @@ extracted layout is named.
      - Content
    * - prbs7
      - ff_cold
-     - 973
+     - 1733
      - whole receiver with the logic as transistors, calibration and 127 bits
    * - threshold
      - ff_cold
-     - 528
+     - 951
      - whole receiver, calibration and six windows at codes 8 and 15, with
        trtol = 1
+   * - model
+     - tt
+     - 471
+     - front end, noise, comparator, DAC and bias benches, a short run and
+       64 PRBS7 bits of the analog core, and 20000 calibrations of the noisy
+       logic bench
    * - overload
      - ff_cold
-     - 242
+     - 382
      - whole receiver, calibration, a 20 µA bit and a dark bit
+   * - flow
+     - none
+     - about 210
+     - the logic through the stock OpenROAD flow on two threads, and its
+       timing at the slow and fast corners (from its bring-up run, as the
+       flow's CPU time is not logged)
+   * - pedestal
+     - tt
+     - 81
+     - front end in periodic operation; 21 runs at tt with the samples
    * - frontend (extracted)
      - ss_cold
      - 60
      - drawn front end alone in periodic operation
-   * - pedestal
-     - ff_cold
-     - 39
-     - front end in periodic operation; 21 runs at tt with the samples
    * - noise
      - tt
-     - 23
+     - 53
      - ac and .noise runs and one StrongARM decision
    * - ac
-     - ff_cold
-     - 18
+     - tt
+     - 33
      - ac runs in three states
    * - startup
-     - tt
-     - 12
+     - ff_cold
+     - 24
      - four start-up cases of the bias
    * - logic
      - none
@@ -641,5 +667,9 @@ extracted layout is named.
      - Icarus runs of the RTL, the gate level and the reset test, a few
        seconds of wall time
 
-The whole ``.ci/run`` took 22 minutes of wall time on 8 cores (134
-CPU-minutes), and the prbs7 bench at ff_cold bounds it.
+In that run the receiver's configuration took 47.5 minutes of wall time on
+8 cores (269 CPU-minutes): 34 minutes for its rows, which the prbs7 bench at
+ff_cold bounds, and 13 minutes for its planted faults, of which the DAC
+reference slip reruns the model bench at every corner. The front end's
+configuration comes after it, so the whole ``.ci/run`` runs over the
+30 minutes it aims at and over 45 minutes.

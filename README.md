@@ -48,22 +48,24 @@ Icarus runs of the RTL and of the logic cell's netlist read back into
 Verilog, and the flow rows from the logic cell's netlist routed by the kit's
 stock OpenROAD flow and timed at its slow and fast corners with a 5% derate.
 The bit-error rows come from the Python model (model/), whose parameters the
-model bench takes from block runs at each corner. All figures were printed by one `.ci/run` from a clean clone
-(`make test`, which runs `signoff run` on both configurations), which ended
-SIGNOFF OPEN with every miss on the pending list.
+model bench takes from block runs at each corner. All figures were printed
+by one `.ci/run` from a clean clone (`make test`, which runs `signoff run` on
+both configurations), which ended SIGNOFF OPEN with every miss on the pending
+list. The planted slip aimed at the model is not counted as caught yet
+(signoff/pending).
 
 | Row | Bench | tt | Worst other corner | Limit | Met | Source |
 |---|---|---|---|---|---|---|
-| pedestal | pedestal | 0.063 fC | 0.294 fC at ss_hot | ≤ 0.15 fC | no: at ss_hot on the front end's bench, also at ss_cold with the receiver's own comparator and DAC, and on the extracted front end | schematic |
-| pedestal_sigma | pedestal, 20 samples | 0.197 fC | typical only | ≤ 0.04 fC | no | schematic |
-| noise (.noise estimate) | noise | 0.089 fC | 0.096 fC at ss_hot | ≤ 0.1 fC | yes | schematic |
-| bandwidth | ac | 212 MHz | 177 MHz at ss_hot | ≥ 120 MHz | yes | schematic |
-| phase_margin | ac | 61.3° | 58.4° at ss_cold | ≥ 55° | on the schematic; fails on the extracted front end in the reset state | schematic |
-| threshold_error | threshold | 0.027 fC | 0.059 fC at ss_hot | ≤ 0.15 fC | on the schematic; fails on the extracted front end | schematic |
-| power | prbs7 | 0.697 mW | typical only (0.828 mW at ff_cold) | ≤ 0.7 mW | on the schematic only, thin; fails on the drawn front end (below) | schematic |
+| pedestal | pedestal | 0.061 fC | 0.256 fC at ss_hot | ≤ 0.15 fC | no: at ss_hot on the front end's bench, also at ss_cold with the receiver's own comparator and DAC, and on the extracted front end | schematic |
+| pedestal_sigma | pedestal, 20 samples | 0.198 fC | typical only | ≤ 0.04 fC | no | schematic |
+| noise (.noise estimate) | noise | 0.089 fC | 0.097 fC at ss_hot | ≤ 0.1 fC | yes | schematic |
+| bandwidth | ac | 211 MHz | 174 MHz at ss_hot | ≥ 120 MHz | yes | schematic |
+| phase_margin | ac | 61.4° | 58.1° at ss_cold | ≥ 55° | on the schematic; fails on the extracted front end in the reset state | schematic |
+| threshold_error | threshold | 0.038 fC | 0.081 fC at ss_hot | ≤ 0.15 fC | on the schematic; fails on the extracted front end | schematic |
+| power | prbs7 | 0.696 mW | typical only (0.834 mW at ff_cold) | ≤ 0.7 mW | on the schematic only, thin; fails on the drawn front end (below) | schematic |
 | prbs_typical | prbs7 | 127 bits | typical only | 127 bits | on the schematic; fails on the extracted front end | schematic |
 | prbs_corners | prbs7 | 127 bits | 127 bits at every corner | 127 bits | on the schematic; fails on the extracted front end at tt | schematic |
-| startup | startup | 2.83 µs | 4.40 µs at ss_cold | ≤ 10 µs | yes | schematic |
+| startup | startup | 4.74 µs | 6.83 µs at ss_cold | ≤ 10 µs | yes | schematic |
 | overload (stretch) | overload | dark bit right | wrong at ss_cold and ss_hot | 1 bit | no (stretch, gates nothing) | schematic |
 | logic_bench | logic | 0 failures | no corner | 0 | yes | RTL and gate level |
 | logic_reset | logic | 0 unknown outputs | no corner | 0 | yes | gate level |
@@ -133,7 +135,7 @@ signoff/pending, the verdict is SIGNOFF OPEN.
 
 | Configuration | Judges |
 |---|---|
-| signoff/gandump.toml | every row of the receiver's locked limits (signoff/gandump.limits.toml, an unchanged copy) at the locked corners, and three planted slips: a start-up clamp (startup row), a vote counted on the wrong window (logic bench) and a DAC reference diode of half its size (ber) |
+| signoff/gandump.toml | every row of the receiver's locked limits (signoff/gandump.limits.toml, an unchanged copy) at the locked corners, and three planted slips: a start-up clamp (startup row), a vote counted on the wrong window (logic bench) and a DAC reference diode of half its size (ber, not yet counted as caught) |
 | signoff/frontend.toml | the drawn front end: Magic and KLayout DRC, LVS, extraction, the locked row pedestal_drawn (signoff/frontend.limits.toml) on the extracted netlist, and a planted layout slip |
 
 Longer runs stay outside CI as make targets: `make crossed` (block benches at

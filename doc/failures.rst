@@ -671,5 +671,10 @@ In that run the receiver's configuration took 47.5 minutes of wall time on
 8 cores (269 CPU-minutes): 34 minutes for its rows, which the prbs7 bench at
 ff_cold bounds, and 13 minutes for its planted faults, of which the DAC
 reference slip reruns the model bench at every corner. The front end's
-configuration comes after it, so the whole ``.ci/run`` runs over the
-30 minutes it aims at and over 45 minutes.
+configuration comes after it. The next clean-clone run, with that slip
+listed in signoff/pending, exited 0 with both configurations SIGNOFF OPEN
+and took 55 minutes of wall time (301 CPU-minutes): 36.5 minutes for the
+receiver's rows, 15 minutes for its planted faults and about 4 minutes for
+the front end's configuration. CI therefore runs over the 30 minutes it aims
+at and over 45 minutes. Shorter whole-receiver benches or a cheaper planted
+slip for the model are needed to bring it back.

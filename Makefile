@@ -162,7 +162,7 @@ strongarm-noise:
 
 # The model's block runs at each corner, then the '1' current at which its
 # bit-error ratio first reaches 1e-9 and 1e-12, or the lowest ratio where it
-# never does; about 4 minutes of CPU a corner.
+# never does; about 7 minutes of CPU a corner.
 BER_CORNERS ?= tt ss_cold ss_hot ff_cold
 BER_DIR     := build/ber_curve
 

@@ -48,7 +48,7 @@ The pins of the ``receiver`` subcircuit are listed below.
      - in
      - a rising edge starts a calibration with the photodiode dark; CAL must
        rise at least 10 µs after EN, and CAL already high at enable starts
-       nothing
+       nothing; section 3.3 says when to raise it again
    * - THR[3:0]
      - in
      - threshold in 15 nA steps above the dark current, default 8
@@ -151,6 +151,9 @@ nearest half step. The result is applied with THR added (saturating at 63),
 and DONE rises with it, 32 cycles after the CAL edge. D, H and Q leave their
 own flip-flops, loaded with the next code, so the code settles within the
 reset phase.
+
+A calibration sets the threshold for the supply and temperature at which it
+ran. CAL must be raised again after either has moved.
 
 Window noise spreads the result, because a vote near the balance point can be
 wrong. The spread was measured on the RTL with a comparator model that adds

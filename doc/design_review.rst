@@ -11,8 +11,8 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it
 and were given only the requirements and the plan. Each finding below was
-shown with a failing case. A later reading of the plan added cases R1 to R3,
-which were checked against the built design where a part exists.
+shown with a failing case. Later readings added cases R1 to R4; R1 to R3
+were checked against the built design where a part exists.
 
 2 Findings
 ==========
@@ -177,6 +177,12 @@ not built yet, the entry says so, and signoff/pending lists the part.
        extracted netlist, so they are judged on the schematic. Listed in
        signoff/pending as ``frontend_layout`` and
        ``frontend:spec:pedestal_drawn``.
+   * - R4
+     - A code held after supply or temperature moves leaves the threshold
+       off, as the pedestal, offsets and DAC current move.
+     - medium
+     - Datasheet, section 3.3: CAL is raised again after either moves.
+     - No bench; a condition of use.
    * - 12
      - At ss_cold the minimum switch turns off at 1.44 V with its source at
        VREF = 0.7 V, so a 1.62 V gate leaves 0.18 V of drive; the periodic

@@ -49,9 +49,10 @@ Verilog, and the flow rows from the logic cell's netlist routed by the kit's
 stock OpenROAD flow and timed at its slow and fast corners with a 5% derate.
 The bit-error rows come from the Python model (model/), whose parameters the
 model bench takes from block runs at each corner. All figures were printed
-by one `.ci/run` from a clean clone (`make test`, which runs `signoff run` on
-both configurations), which ended SIGNOFF OPEN with every miss on the pending
-list. The planted slip aimed at the model is not counted as caught yet
+by one `.ci/run` from a clean clone of commit d1b9084 (`make test`, which runs
+`signoff run` on both configurations), which ended SIGNOFF OPEN with every
+miss on the pending list; the run of 56ad831, with the same benches and
+circuits, printed the same figures. The planted slip aimed at the model is not counted as caught yet
 (signoff/pending).
 
 | Row | Bench | tt | Worst other corner | Limit | Met | Source |

@@ -675,7 +675,7 @@ configuration comes after it. The next clean-clone run, with that slip
 listed in signoff/pending, exited 0 with both configurations SIGNOFF OPEN
 and took 55 minutes of wall time (301 CPU-minutes): 36.5 minutes for the
 receiver's rows, 15 minutes for its planted faults and about 4 minutes for
-the front end's configuration. The clean-clone run after it, with the same
+the front end's configuration. The clean-clone run of d1b9084, with the same
 benches and circuits, took 22.6 minutes of wall time (129 CPU-minutes): 15.7
 minutes for the receiver's rows, 5.3 minutes for its planted faults and about
 1.6 minutes for the front end's configuration. The wall time of CI therefore
